@@ -15,16 +15,24 @@ C {ipin.sym} 50 170 0 0 {name=p5 lab=ib}
 C {iopin.sym} 50 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 50 230 0 0 {name=p7 lab=vss}
 T {Common-mode sense} 400 40 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 420 150 2 0 {name=RS1 W=0.35 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 420 120 0 0 {name=l1 lab=outp}
-C {lab_pin.sym} 420 180 0 0 {name=l2 lab=sense}
-C {lab_pin.sym} 440 150 0 0 {name=l3 lab=vss}
-T {about 40 kohm, loads R_D by under 2 %} 470 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1020 150 2 0 {name=RS2 W=0.35 L=42 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1020 120 0 0 {name=l4 lab=outn}
-C {lab_pin.sym} 1020 180 0 0 {name=l5 lab=sense}
-C {lab_pin.sym} 1040 150 0 0 {name=l6 lab=vss}
-T {matched to RS1} 1070 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 420 150 2 0 {name=RS1A W=0.35 L=20.515 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 420 120 0 0 {name=l100 lab=outp}
+C {lab_pin.sym} 420 180 0 0 {name=l101 lab=midp}
+C {lab_pin.sym} 440 150 0 0 {name=l102 lab=vss}
+T {two segments, 42.75 kohm in all, loads R_D by under 2 %} 470 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 570 150 2 0 {name=RS1B W=0.35 L=20.515 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 570 120 0 0 {name=l103 lab=midp}
+C {lab_pin.sym} 570 180 0 0 {name=l104 lab=sense}
+C {lab_pin.sym} 590 150 0 0 {name=l105 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1020 150 2 0 {name=RS2A W=0.35 L=20.515 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 120 0 0 {name=l106 lab=outn}
+C {lab_pin.sym} 1020 180 0 0 {name=l107 lab=midn}
+C {lab_pin.sym} 1040 150 0 0 {name=l108 lab=vss}
+T {matched to RS1A and RS1B, interleaved with them} 1070 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1170 150 2 0 {name=RS2B W=0.35 L=20.515 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1170 120 0 0 {name=l109 lab=midn}
+C {lab_pin.sym} 1170 180 0 0 {name=l110 lab=sense}
+C {lab_pin.sym} 1190 150 0 0 {name=l111 lab=vss}
 T {Error amplifier} 400 240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l7 lab=x}

@@ -13,11 +13,11 @@ C {ipin.sym} 50 110 0 0 {name=p3 lab=ib}
 C {iopin.sym} 50 140 0 0 {name=p4 lab=vdd}
 C {iopin.sym} 50 170 0 0 {name=p5 lab=vss}
 T {Active inductor} 400 40 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 420 300 2 0 {name=RD W=2 L=2.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 420 300 2 0 {name=RD W=2.85 L=4.635 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 420 270 0 0 {name=l1 lab=ai}
 C {lab_pin.sym} 420 330 0 0 {name=l2 lab=out}
 C {lab_pin.sym} 440 300 0 0 {name=l3 lab=vss}
-T {R_D near 650 ohm, sets the DC gain} 470 290 0 0 0.2 0.2 {}
+T {R_D 671 ohm with heads, sets the DC gain} 470 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 150 0 0 {name=M1 L=0.35 W=36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 120 0 0 {name=l4 lab=vdd}
 C {lab_pin.sym} 380 150 0 0 {name=l5 lab=g1}
