@@ -15,13 +15,4 @@ Xloadp outp cm_ctl ib_loadp vdd vss                  rx_load
 Xloadn outn cm_ctl ib_loadn vdd vss                  rx_load
 Xcmfb  outp outn vcm_ref cm_amp ib_cmfb vdd vss      rx_cmfb
 
-* --------------------------------------------------------------------------
-* Estimated wire loads, replaced by the extraction once drawn
-* --------------------------------------------------------------------------
-Cwire_outp   outp   vss  12f
-Cwire_outn   outn   vss  12f
-Cwire_gp     gp     vss   5f
-Cwire_gn     gn     vss   5f
-Cwire_cmamp  cm_amp vss   5f
-Cwire_cmctl  cm_ctl vss  10f
 .ends rx_core
