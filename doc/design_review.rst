@@ -152,3 +152,119 @@ Both were run on the load alone with the loadq bench.
        crossing is kept as two rows of the project's own,
        load_m2_headroom_ff_hot (pending) and load_q_spread_ff_hot (met).
      - loadq at ff, 1.98 V, 100 C, low resistors
+
+3. Review of the layout, model, logic and flow plan
+===================================================
+
+The plan for the layout, the model, the sequencer's bench and its flow was
+read against the specification, the sign-off tool's documentation, the kit's
+Magic generators and the schematics as built. The table below lists the
+findings and what the design now does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-12
+     - blocks rows
+     - The kit's Magic generators draw res_high_po only at 0.35, 0.69, 1.41,
+       2.85 and 5.73 um and clamp any other width, while LVS holds W and L to
+       1 %. R_D was 2 um wide and the degeneration 12 um, so neither could be
+       drawn as simulated.
+     - R_D is 2.85 by 4.635 um (671 ohm with its heads, as before), each
+       degeneration is four 5.73 by 2.15 um devices in parallel (48.6 ohm,
+       as before), and each sense resistor is two 0.35 by 20.515 um segments
+       in series (42.75 kohm). The layout script stops on any other width.
+     - LVS of rx_core; gain and bandwidth on the extracted core at every
+       corner
+   * - DR-13
+     - risks CI
+     - loadq named rx_load and rx_cmfb and read device operating points, which
+       the flat extraction of rx_core no longer has.
+     - loadq drives both loads of rx_core through its own pair with the
+       common-mode loop closed, and probes ai by name. Device margins moved to
+       the headroom bench, which includes the leaf schematics itself and says
+       that its figures come from them.
+     - loadq on the extracted core and headroom on the schematic, at every
+       corner
+   * - DR-14
+     - risks CI
+     - A CMFB fault that patches only the schematic leaves the extracted
+       layout unchanged once rx_core is drawn, so it would not be caught.
+     - The CMFB fault patches the schematic and the layout script alike, so
+       LVS matches and cmfb_pm alone catches it. The layout fault leaves cm_ctl
+       off one load in the script alone and is caught by LVS.
+     - the faults check of both configurations
+   * - DR-15
+     - blocks rows
+     - Two real poles cannot fit the shunt-peaked response (pole Q near 0.63),
+       so a model built that way misses the bandwidth by 11 % or more.
+     - The model's two poles are one pair with its own Q, with the zero, built
+       with ddt() on internal nodes.
+     - not built yet (the model is listed in signoff/pending)
+   * - DR-16
+     - minor
+     - rx_core.toml was to include a locked limits file that the lock did
+       not hold.
+     - The lock now holds rx_core.limits.toml, copied unchanged into signoff/.
+     - lock check of signoff/rx_core.toml
+
+4. Review of the first landing
+==============================
+
+The first landing was read as netlists and waveforms and its benches were
+run again at the four corners. The repairs below were made before the core
+was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-1
+     - rule
+     - loadq broke the common-mode loop by altering two resistors and held
+       cm_ctl with an ideal source, which stood between rx_cmfb and rx_load.
+     - loadq drives the whole core with its loop closed (DR-13).
+     - loadq at every corner
+   * - R-2
+     - risks rows
+     - The self-test step was a fixed current times a res_high_po, so it
+       followed the resistor corner (46.6 mV at ff_cold, 58.5 mV at ss_hot).
+     - An amplifier holds vcm_ref across ten series units of res_high_po, and
+       mirrors of that current feed a ladder of the same unit, four in
+       parallel a side, so the step is vcm_ref / 20 and the resistors'
+       spread cancels. The step now lies within 50.4 to 50.6 mV at the four
+       corners and the three crossings (test_step on the schematic).
+     - test_step_pos and test_step_neg at every corner
+   * - R-3
+     - realism
+     - The startup bench held vcm_ref at 1.00 V from time zero while vdd
+       ramped from 0.
+     - vcm_ref and iref ramp with the supply.
+     - startup at every corner
+   * - R-4
+     - plan not met
+     - The headroom table was not rebuilt from simulation, and at 1.62 V M1
+       and the injector sit near or in triode.
+     - The headroom bench prints every margin at each step of the swing, and
+       the README carries its table at every corner and crossing.
+     - headroom at every corner
+   * - R-5
+     - budget
+     - Power is 4.80 mW at tt against the plan's 3.5 mW, because the sensing
+       copy and mirror legs of each load carry more than budgeted. The row
+       (5.2 mW) is met.
+     - None yet. The load is to be redesigned for headroom at 1.62 V once
+       the specification is built, and its tracking currents are revisited
+       then.
+     - power at tt

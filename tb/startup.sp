@@ -9,16 +9,16 @@
 .include $ROOT/tb/next_stage.spice
 .include $ROOT/tb/idle_pins.spice
 
-* Supply from 0 V in 1 us, with iref following it from the same supply
+* Supply, vcm_ref and iref all ramp from 0 in 1 us, iref from the same supply
 Vdd      vdd     0  pwl(0 0  1u {vdd})
-Vref     vcm_ref 0  1.0
+Vref     vcm_ref 0  pwl(0 0  1u 1.0)
 Iref     vdd     iref  pwl(0 0  1u 50u)
 Xdut     inp inn outp outn vcm_ref iref clk rst_n test_start test_pass vdd 0  rx_gain_idle
 Xpins    clk rst_n test_start vdd 0                                       idle_pins
 Xnext    outp outn vcm_ref 0                                              next_stage
 
-* Inputs held at the common mode from 50 ohm
-Vsrc     src   0    1.0
+* Inputs held at the common mode from 50 ohm, ramping with it
+Vsrc     src   0    pwl(0 0  1u 1.0)
 Rsrcp    src   inp  50
 Rsrcn    src   inn  50
 

@@ -91,65 +91,209 @@ C {lab_pin.sym} 980 1000 0 0 {name=l46 lab=neg_b}
 C {lab_pin.sym} 1020 1030 0 0 {name=l47 lab=gn}
 C {lab_pin.sym} 1020 1000 0 0 {name=l48 lab=vdd}
 T {same as M6} 1050 990 0 0 0.2 0.2 {}
-T {Ladder about vcm_ref, 50 uA only in test mode} 1600 40 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 150 0 0 {name=R1 W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 120 0 0 {name=l49 lab=hi}
-C {lab_pin.sym} 1600 180 0 0 {name=l50 lab=vcm_ref}
-C {lab_pin.sym} 1580 150 0 0 {name=l51 lab=vss}
-T {500 ohm, 25 mV at 50 uA} 1650 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=R2 W=1.41 L=1 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 270 0 0 {name=l52 lab=vcm_ref}
-C {lab_pin.sym} 1600 330 0 0 {name=l53 lab=lo}
-C {lab_pin.sym} 1580 300 0 0 {name=l54 lab=vss}
+T {Ladder about vcm_ref, on only in test mode} 1600 40 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 150 0 0 {name=R1 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 120 0 0 {name=l201 lab=hi}
+C {lab_pin.sym} 1600 180 0 0 {name=l202 lab=vcm_ref}
+C {lab_pin.sym} 1580 150 0 0 {name=l203 lab=vss}
+T {unit of 2.1 kohm, four in parallel from hi to vcm_ref} 1650 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=R2 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 270 0 0 {name=l204 lab=hi}
+C {lab_pin.sym} 1600 330 0 0 {name=l205 lab=vcm_ref}
+C {lab_pin.sym} 1580 300 0 0 {name=l206 lab=vss}
 T {same as R1} 1650 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 450 0 0 {name=M13 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 420 0 0 {name=l55 lab=ib}
-C {lab_pin.sym} 1580 450 0 0 {name=l56 lab=nd}
-C {lab_pin.sym} 1620 480 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} 1620 450 0 0 {name=l58 lab=vss}
-T {ib diode, same size as the rx_bias reference} 1650 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 0 {name=l59 lab=ib}
-C {lab_pin.sym} 1580 600 0 0 {name=l60 lab=en}
-C {lab_pin.sym} 1620 630 0 0 {name=l61 lab=nd}
-C {lab_pin.sym} 1620 600 0 0 {name=l62 lab=vss}
-T {diode switch, no DC current, lvt for drive at ss_cold} 1650 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 750 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 720 0 0 {name=l63 lab=nd}
-C {lab_pin.sym} 1580 750 0 0 {name=l64 lab=enb}
-C {lab_pin.sym} 1620 780 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 1620 750 0 0 {name=l66 lab=vss}
-T {holds the mirror off, so ib rises to vdd and draws nothing} 1650 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 900 0 0 {name=M16 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 870 0 0 {name=l67 lab=lo}
-C {lab_pin.sym} 1580 900 0 0 {name=l68 lab=nd}
-C {lab_pin.sym} 1620 930 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} 1620 900 0 0 {name=l70 lab=vss}
-T {ladder sink, same as M13} 1650 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1050 0 0 {name=M17 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1020 0 0 {name=l71 lab=pg}
-C {lab_pin.sym} 1580 1050 0 0 {name=l72 lab=nd}
-C {lab_pin.sym} 1620 1080 0 0 {name=l73 lab=vss}
-C {lab_pin.sym} 1620 1050 0 0 {name=l74 lab=vss}
-T {same as M13, feeds the PMOS diode} 1650 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 150 0 0 {name=M18 L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2220 120 0 0 {name=l75 lab=vdd}
-C {lab_pin.sym} 2180 150 0 0 {name=l76 lab=pg}
-C {lab_pin.sym} 2220 180 0 0 {name=l77 lab=pg}
-C {lab_pin.sym} 2220 150 0 0 {name=l78 lab=vdd}
-T {same as M19} 2250 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 300 0 0 {name=M19 L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2220 270 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 2180 300 0 0 {name=l80 lab=pg}
-C {lab_pin.sym} 2220 330 0 0 {name=l81 lab=hi}
-C {lab_pin.sym} 2220 300 0 0 {name=l82 lab=vdd}
-T {ladder source, saturated with 0.6 V across at 1.62 V} 2250 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 450 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 420 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 2180 450 0 0 {name=l84 lab=en}
-C {lab_pin.sym} 2220 480 0 0 {name=l85 lab=pg}
-C {lab_pin.sym} 2220 450 0 0 {name=l86 lab=vdd}
-T {holds M19 off in normal mode} 2250 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 450 0 0 {name=R3 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 420 0 0 {name=l207 lab=hi}
+C {lab_pin.sym} 1600 480 0 0 {name=l208 lab=vcm_ref}
+C {lab_pin.sym} 1580 450 0 0 {name=l209 lab=vss}
+T {same as R1} 1650 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=R4 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 570 0 0 {name=l210 lab=hi}
+C {lab_pin.sym} 1600 630 0 0 {name=l211 lab=vcm_ref}
+C {lab_pin.sym} 1580 600 0 0 {name=l212 lab=vss}
+T {same as R1} 1650 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 750 0 0 {name=R5 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 720 0 0 {name=l213 lab=vcm_ref}
+C {lab_pin.sym} 1600 780 0 0 {name=l214 lab=lo}
+C {lab_pin.sym} 1580 750 0 0 {name=l215 lab=vss}
+T {four in parallel from vcm_ref to lo, as R1 to R4} 1650 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=R6 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 870 0 0 {name=l216 lab=vcm_ref}
+C {lab_pin.sym} 1600 930 0 0 {name=l217 lab=lo}
+C {lab_pin.sym} 1580 900 0 0 {name=l218 lab=vss}
+T {same as R1} 1650 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1050 0 0 {name=R7 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1020 0 0 {name=l219 lab=vcm_ref}
+C {lab_pin.sym} 1600 1080 0 0 {name=l220 lab=lo}
+C {lab_pin.sym} 1580 1050 0 0 {name=l221 lab=vss}
+T {same as R1} 1650 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=R8 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1170 0 0 {name=l222 lab=vcm_ref}
+C {lab_pin.sym} 1600 1230 0 0 {name=l223 lab=lo}
+C {lab_pin.sym} 1580 1200 0 0 {name=l224 lab=vss}
+T {same as R1} 1650 1190 0 0 0.2 0.2 {}
+T {Reference resistor, same unit as the ladder} 2200 40 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 150 0 0 {name=R9 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 120 0 0 {name=l225 lab=sense}
+C {lab_pin.sym} 2200 180 0 0 {name=l226 lab=ref1}
+C {lab_pin.sym} 2180 150 0 0 {name=l227 lab=vss}
+T {ten units in series, so the step is vcm_ref / 20} 2250 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 300 0 0 {name=R10 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 270 0 0 {name=l228 lab=ref1}
+C {lab_pin.sym} 2200 330 0 0 {name=l229 lab=ref2}
+C {lab_pin.sym} 2180 300 0 0 {name=l230 lab=vss}
+T {same as R1, in series} 2250 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 450 0 0 {name=R11 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 420 0 0 {name=l231 lab=ref2}
+C {lab_pin.sym} 2200 480 0 0 {name=l232 lab=ref3}
+C {lab_pin.sym} 2180 450 0 0 {name=l233 lab=vss}
+T {same as R1, in series} 2250 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 600 0 0 {name=R12 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 570 0 0 {name=l234 lab=ref3}
+C {lab_pin.sym} 2200 630 0 0 {name=l235 lab=ref4}
+C {lab_pin.sym} 2180 600 0 0 {name=l236 lab=vss}
+T {same as R1, in series} 2250 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 750 0 0 {name=R13 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 720 0 0 {name=l237 lab=ref4}
+C {lab_pin.sym} 2200 780 0 0 {name=l238 lab=ref5}
+C {lab_pin.sym} 2180 750 0 0 {name=l239 lab=vss}
+T {same as R1, in series} 2250 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 900 0 0 {name=R14 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 870 0 0 {name=l240 lab=ref5}
+C {lab_pin.sym} 2200 930 0 0 {name=l241 lab=ref6}
+C {lab_pin.sym} 2180 900 0 0 {name=l242 lab=vss}
+T {same as R1, in series} 2250 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 1050 0 0 {name=R15 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 1020 0 0 {name=l243 lab=ref6}
+C {lab_pin.sym} 2200 1080 0 0 {name=l244 lab=ref7}
+C {lab_pin.sym} 2180 1050 0 0 {name=l245 lab=vss}
+T {same as R1, in series} 2250 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 1200 0 0 {name=R16 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 1170 0 0 {name=l246 lab=ref7}
+C {lab_pin.sym} 2200 1230 0 0 {name=l247 lab=ref8}
+C {lab_pin.sym} 2180 1200 0 0 {name=l248 lab=vss}
+T {same as R1, in series} 2250 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 1350 0 0 {name=R17 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 1320 0 0 {name=l249 lab=ref8}
+C {lab_pin.sym} 2200 1380 0 0 {name=l250 lab=ref9}
+C {lab_pin.sym} 2180 1350 0 0 {name=l251 lab=vss}
+T {same as R1, in series} 2250 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 1500 0 0 {name=R18 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 1470 0 0 {name=l252 lab=ref9}
+C {lab_pin.sym} 2200 1530 0 0 {name=l253 lab=vss}
+C {lab_pin.sym} 2180 1500 0 0 {name=l254 lab=vss}
+T {same as R1, in series} 2250 1490 0 0 0.2 0.2 {}
+T {Amplifier holding sense at vcm_ref} 4600 40 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 150 0 0 {name=M13 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 120 0 0 {name=l255 lab=ib}
+C {lab_pin.sym} 4580 150 0 0 {name=l256 lab=nd}
+C {lab_pin.sym} 4620 180 0 0 {name=l257 lab=vss}
+C {lab_pin.sym} 4620 150 0 0 {name=l258 lab=vss}
+T {ib diode, same size as the rx_bias reference} 4650 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 300 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 270 0 0 {name=l259 lab=ib}
+C {lab_pin.sym} 4580 300 0 0 {name=l260 lab=en}
+C {lab_pin.sym} 4620 330 0 0 {name=l261 lab=nd}
+C {lab_pin.sym} 4620 300 0 0 {name=l262 lab=vss}
+T {diode switch, no DC current, lvt for drive at ss_cold} 4650 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 450 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 420 0 0 {name=l263 lab=nd}
+C {lab_pin.sym} 4580 450 0 0 {name=l264 lab=enb}
+C {lab_pin.sym} 4620 480 0 0 {name=l265 lab=vss}
+C {lab_pin.sym} 4620 450 0 0 {name=l266 lab=vss}
+T {holds the tails off, so ib rises to vdd and draws nothing} 4650 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 600 0 0 {name=M40 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 570 0 0 {name=l267 lab=tail_a}
+C {lab_pin.sym} 4580 600 0 0 {name=l268 lab=nd}
+C {lab_pin.sym} 4620 630 0 0 {name=l269 lab=vss}
+C {lab_pin.sym} 4620 600 0 0 {name=l270 lab=vss}
+T {tail of M41, half of M13} 4650 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 750 0 0 {name=M46 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 720 0 0 {name=l271 lab=tail_b}
+C {lab_pin.sym} 4580 750 0 0 {name=l272 lab=nd}
+C {lab_pin.sym} 4620 780 0 0 {name=l273 lab=vss}
+C {lab_pin.sym} 4620 750 0 0 {name=l274 lab=vss}
+T {tail of M42, same as M40} 4650 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 900 0 0 {name=M41 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 870 0 0 {name=l275 lab=mirror}
+C {lab_pin.sym} 4580 900 0 0 {name=l276 lab=sense}
+C {lab_pin.sym} 4620 930 0 0 {name=l277 lab=tail_a}
+C {lab_pin.sym} 4620 900 0 0 {name=l278 lab=vss}
+T {NMOS input, sense sits at 1.00 V} 4650 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 1050 0 0 {name=M42 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 1020 0 0 {name=l279 lab=pg}
+C {lab_pin.sym} 4580 1050 0 0 {name=l280 lab=vcm_ref}
+C {lab_pin.sym} 4620 1080 0 0 {name=l281 lab=tail_b}
+C {lab_pin.sym} 4620 1050 0 0 {name=l282 lab=vss}
+T {same as M41} 4650 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4600 1200 0 0 {name=R19 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4600 1170 0 0 {name=l283 lab=tail_a}
+C {lab_pin.sym} 4600 1230 0 0 {name=l284 lab=degen}
+C {lab_pin.sym} 4580 1200 0 0 {name=l285 lab=vss}
+T {splits the tails, see the note} 4650 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4600 1350 0 0 {name=R20 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4600 1320 0 0 {name=l286 lab=degen}
+C {lab_pin.sym} 4600 1380 0 0 {name=l287 lab=tail_b}
+C {lab_pin.sym} 4580 1350 0 0 {name=l288 lab=vss}
+T {same as R19} 4650 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 1500 0 0 {name=M43 L=2 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 1470 0 0 {name=l289 lab=vdd}
+C {lab_pin.sym} 4580 1500 0 0 {name=l290 lab=mirror}
+C {lab_pin.sym} 4620 1530 0 0 {name=l291 lab=mirror}
+C {lab_pin.sym} 4620 1500 0 0 {name=l292 lab=vdd}
+T {mirror diode at the current density of M39, so no offset} 4650 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 1650 0 0 {name=M44 L=2 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 1620 0 0 {name=l293 lab=vdd}
+C {lab_pin.sym} 4580 1650 0 0 {name=l294 lab=mirror}
+C {lab_pin.sym} 4620 1680 0 0 {name=l295 lab=pg}
+C {lab_pin.sym} 4620 1650 0 0 {name=l296 lab=vdd}
+T {mirror output, same as M43} 4650 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 1800 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 1770 0 0 {name=l297 lab=vdd}
+C {lab_pin.sym} 4580 1800 0 0 {name=l298 lab=en}
+C {lab_pin.sym} 4620 1830 0 0 {name=l299 lab=pg}
+C {lab_pin.sym} 4620 1800 0 0 {name=l300 lab=vdd}
+T {holds pg at vdd in normal mode} 4650 1790 0 0 0.2 0.2 {}
+T {R19 and R20 lower the amplifier's gm about sixfold, so the loop crosses near 35 MHz,} 4600 1990 0 0 0.2 0.2 {}
+T {well below the pole at sense (21 kohm and its capacitance), with about 60 deg of margin.} 4600 2030 0 0 0.2 0.2 {}
+T {The tails still carry their whole current, so pg slews from vdd within about 20 ns.} 4600 2070 0 0 0.2 0.2 {}
+T {Mirrors into the ladder} 5200 40 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 150 0 0 {name=M39 L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5220 120 0 0 {name=l301 lab=vdd}
+C {lab_pin.sym} 5180 150 0 0 {name=l302 lab=pg}
+C {lab_pin.sym} 5220 180 0 0 {name=l303 lab=sense}
+C {lab_pin.sym} 5220 150 0 0 {name=l304 lab=vdd}
+T {master, carries vcm_ref over R9 to R18} 5250 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 300 0 0 {name=M19 L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5220 270 0 0 {name=l305 lab=vdd}
+C {lab_pin.sym} 5180 300 0 0 {name=l306 lab=pg}
+C {lab_pin.sym} 5220 330 0 0 {name=l307 lab=hi}
+C {lab_pin.sym} 5220 300 0 0 {name=l308 lab=vdd}
+T {ladder source, same as M39} 5250 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 450 0 0 {name=M17 L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5220 420 0 0 {name=l309 lab=vdd}
+C {lab_pin.sym} 5180 450 0 0 {name=l310 lab=pg}
+C {lab_pin.sym} 5220 480 0 0 {name=l311 lab=sink}
+C {lab_pin.sym} 5220 450 0 0 {name=l312 lab=vdd}
+T {same as M39, feeds the sink diode} 5250 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 600 0 0 {name=M18 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 570 0 0 {name=l313 lab=sink}
+C {lab_pin.sym} 5180 600 0 0 {name=l314 lab=sink}
+C {lab_pin.sym} 5220 630 0 0 {name=l315 lab=vss}
+C {lab_pin.sym} 5220 600 0 0 {name=l316 lab=vss}
+T {sink diode, same size as M13} 5250 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 750 0 0 {name=M16 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 720 0 0 {name=l317 lab=lo}
+C {lab_pin.sym} 5180 750 0 0 {name=l318 lab=sink}
+C {lab_pin.sym} 5220 780 0 0 {name=l319 lab=vss}
+C {lab_pin.sym} 5220 750 0 0 {name=l320 lab=vss}
+T {ladder sink, same as M18} 5250 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 900 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 870 0 0 {name=l321 lab=sink}
+C {lab_pin.sym} 5180 900 0 0 {name=l322 lab=enb}
+C {lab_pin.sym} 5220 930 0 0 {name=l323 lab=vss}
+C {lab_pin.sym} 5220 900 0 0 {name=l324 lab=vss}
+T {holds the sink off in normal mode} 5250 890 0 0 0.2 0.2 {}
 T {Gate control} 2800 40 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 150 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 120 0 0 {name=l87 lab=vdd}
