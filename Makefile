@@ -14,9 +14,9 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all python netlists benches tt crossings test clean
+.PHONY: all python netlists benches layout layout-png tt crossings test clean
 
-all: python netlists sequencer benches
+all: python netlists sequencer benches layout
 
 # --------------------------------------------------------------------------
 # Python for the measurement code
@@ -47,6 +47,28 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@
 
 # --------------------------------------------------------------------------
+# Layout of rx_core and the schematic that LVS compares
+# --------------------------------------------------------------------------
+
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CORE     := rx_pair rx_load rx_cmfb
+
+layout: $(BUILD)/layout/rx_core.gds $(BUILD)/rx_core.spice
+
+$(BUILD)/layout/rx_core.gds: layout/rx_core.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) layout/rx_core.tcl < /dev/null
+	@test -s $@
+
+$(BUILD)/rx_core.spice: $(CORE:%=$(BUILD)/xschem/%.spice) spice/rx_core.spice
+	cat $^ > $@
+
+layout-png: doc/rx_core_layout.png
+
+doc/rx_core_layout.png: layout/rx_core_png.py $(BUILD)/layout/rx_core.gds
+	klayout -zz -rd gds=$(BUILD)/layout/rx_core.gds -rd png=$@ -r layout/rx_core_png.py
+
+# --------------------------------------------------------------------------
 # Bench stimulus
 # --------------------------------------------------------------------------
 
@@ -63,7 +85,7 @@ $(BUILD)/tb/eye_source.inc: measure/prbs.py
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BENCHES := ac eye cmfb step startup selftest power offset hd3 loadq
+BENCHES := ac eye cmfb step startup selftest power offset hd3 loadq headroom test_step
 
 # Every bench once at tt, without the mismatch samples
 tt: all
@@ -71,7 +93,7 @@ tt: all
 
 # Each block's shortest bench at the crossings of tb/crossings.toml
 CROSSINGS        := ss_hot_rlow ff_cold_rhigh ff_hot_low_supply
-CROSSING_BENCHES := ac loadq cmfb startup selftest
+CROSSING_BENCHES := ac loadq headroom test_step cmfb startup selftest
 
 # A missed row at one crossing still lets the others run
 crossings: all
