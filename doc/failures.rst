@@ -10,9 +10,9 @@ rx_gain design failures
 ==========
 
 Each note gives what failed, why, and the fix. Every figure comes from ngspice
-45 on the schematic, never from a layout or the model, in runs of 2026-12-23.
-Figures of the loadq bench that were taken with a netlist changed by hand say
-so.
+45 in runs of 2026-12-23, on the schematic unless the note names the extracted
+layout, and never from the model. Figures of the loadq bench that were taken
+with a netlist changed by hand say so.
 
 1.1 Negative load Q with alpha k = 3
 ------------------------------------
@@ -59,8 +59,11 @@ swing (doc/records/load_q_spread_1.rst; 5.8 to 7.1 in the CI run of
 1.5 Load Q spread at 1.62 V
 ---------------------------
 
-At ss_cold and ss_hot the load's Q falls by a factor of 2.4 and 3.6 from the
-low-current to the high-current end of the swing (CI run of `signoff run`). At 1.62 V the inductor node
+At ss_cold and ss_hot the load's Q fell by a factor of 2.4 and 3.6 from the
+low-current to the high-current end of the swing, in the one-load bench of the
+first landing (its CI run of `signoff run`). The bench that drives the whole
+extracted core with its loop closed gives 1.79 at ss_cold and 4.57 at ss_hot
+(`signoff run` of the drawn core). At 1.62 V the inductor node
 ai sits near 1.33 V, fixed by vcm_ref and the drop across R_D, so M1 and the
 injector have under 0.3 V, and M1, the injector and, at the high-current end,
 J1 run near or in triode. Halving the injection (alpha k = 0.5) and doubling M1
@@ -76,6 +79,26 @@ at its upper rail, where the inductor vanishes. Doubling M2 for more headroom
 at 1.98 V and 100 C raised J1's current through the common-mode loop and made
 Q negative (near -1) at every corner. Both were loadq runs with the netlist
 changed by hand, and neither change was kept.
+
+1.7 Ringing of the self-test step
+--------------------------------
+
+The first ratiometric step generator, an NMOS-input amplifier that holds
+vcm_ref across ten series res_high_po units, had only 15 to 29 degrees of
+phase margin (signoff sim of test_step at the four corners and three
+crossings, schematic), because the pole at the sense node (21 kohm and its
+capacitance) lay near the crossover. The amplifier's tail is now two halves
+joined by two 0.35 um resistors of about 26 kohm each, which lower its gm
+about sixfold while the tails keep their whole current for slewing. The loop
+now crosses between 28 and 39 MHz with 59 to 67 degrees of margin.
+
+1.8 Offset of the step amplifier
+--------------------------------
+
+With a mirror load sized for the amplifier alone, the node under the
+reference resistor sat 8 to 16 mV from vcm_ref in the same runs, so the step
+was off by up to 1.6 %. The mirror devices now run at the current density
+of the master PMOS, whose gate they drive, and the error is within 0.7 mV.
 
 2. Benches
 ==========
@@ -109,3 +132,30 @@ ratio below 2 when Q is negative at every step (0.46 with alpha k = 3, a hand
 run with the injector widened). The
 loadq bench now prints no spread when the least Q is not positive, so the row
 fails.
+
+2.5 Small start-up errors read as missing units
+-----------------------------------------------
+
+Once vcm_ref ramped with the supply, the startup bench printed 0.0149 mV at
+ss, 1.62 V, 100 C with low resistors (signoff sim of the crossing, schematic).
+signoff treats so small a value as one that lacks its unit prefix and marked
+the row as not measured. The bench now lists cm_err_mv as printed as it is.
+
+3. Layout
+=========
+
+3.1 Resistor length of the generators
+-------------------------------------
+
+The res_high_po generators draw the body 0.16 um shorter than the length
+they are given (l_delta of -0.08 um at each end), and Magic extracts the
+length that was given. Setting l_delta to 0 extracted 2.31 um for a 2.15 um
+degeneration resistor, which LVS refused (signoff extract of rx_core). The
+script keeps the kit's l_delta.
+
+3.2 Contacts of the tap stripes
+-------------------------------
+
+Magic's full rules flagged licon.7 on the first substrate tap stripes, which
+the run of signoff on the GDS did not report (Magic on build/layout/rx_core.mag
+by hand). The stripes were redrawn, and both now report no error.
