@@ -168,7 +168,7 @@ The time each bench takes at tt on one thread, on the extracted core, each
 run alone with `signoff sim signoff/rx_gain.toml BENCH --corner tt --samples
 0` on 2026-12-23 and timed as a whole command, is given in the following
 table. The whole of `.ci/run` on a clean clone, with the venv, the netlists,
-the layout, pytest and `signoff run` on both configurations, took CI_TIME on
+the layout, pytest and `signoff run` on both configurations, took 3 min 52 s on
 2026-12-23, with the benches of each corner run in parallel by signoff.
 
 | Bench | Analyses | Time |
