@@ -24,6 +24,7 @@ C {sky130_fd_pr/res_high_po.sym} 570 150 2 0 {name=RS1B W=0.35 L=20.515 model=re
 C {lab_pin.sym} 570 120 0 0 {name=l103 lab=midp}
 C {lab_pin.sym} 570 180 0 0 {name=l104 lab=sense}
 C {lab_pin.sym} 590 150 0 0 {name=l105 lab=vss}
+T {second segment, same as RS1A} 620 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1020 150 2 0 {name=RS2A W=0.35 L=20.515 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 120 0 0 {name=l106 lab=outn}
 C {lab_pin.sym} 1020 180 0 0 {name=l107 lab=midn}
@@ -33,6 +34,7 @@ C {sky130_fd_pr/res_high_po.sym} 1170 150 2 0 {name=RS2B W=0.35 L=20.515 model=r
 C {lab_pin.sym} 1170 120 0 0 {name=l109 lab=midn}
 C {lab_pin.sym} 1170 180 0 0 {name=l110 lab=sense}
 C {lab_pin.sym} 1190 150 0 0 {name=l111 lab=vss}
+T {second segment, same as RS1A} 1220 140 0 0 0.2 0.2 {}
 T {Error amplifier} 400 240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l7 lab=x}

@@ -35,14 +35,17 @@ C {sky130_fd_pr/res_high_po.sym} 570 300 2 0 {name=R1B W=5.73 L=2.15 model=res_h
 C {lab_pin.sym} 570 270 0 0 {name=l103 lab=sp}
 C {lab_pin.sym} 570 330 0 0 {name=l104 lab=tail}
 C {lab_pin.sym} 590 300 0 0 {name=l105 lab=vss}
+T {same as R1A} 620 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 300 2 0 {name=R1C W=5.73 L=2.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 270 0 0 {name=l106 lab=sp}
 C {lab_pin.sym} 720 330 0 0 {name=l107 lab=tail}
 C {lab_pin.sym} 740 300 0 0 {name=l108 lab=vss}
+T {same as R1A} 770 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 870 300 2 0 {name=R1D W=5.73 L=2.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 870 270 0 0 {name=l109 lab=sp}
 C {lab_pin.sym} 870 330 0 0 {name=l110 lab=tail}
 C {lab_pin.sym} 890 300 0 0 {name=l111 lab=vss}
+T {same as R1A} 920 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1020 300 2 0 {name=R2A W=5.73 L=2.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1020 270 0 0 {name=l112 lab=sn}
 C {lab_pin.sym} 1020 330 0 0 {name=l113 lab=tail}
@@ -52,14 +55,17 @@ C {sky130_fd_pr/res_high_po.sym} 1170 300 2 0 {name=R2B W=5.73 L=2.15 model=res_
 C {lab_pin.sym} 1170 270 0 0 {name=l115 lab=sn}
 C {lab_pin.sym} 1170 330 0 0 {name=l116 lab=tail}
 C {lab_pin.sym} 1190 300 0 0 {name=l117 lab=vss}
+T {same as R1A} 1220 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1320 300 2 0 {name=R2C W=5.73 L=2.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1320 270 0 0 {name=l118 lab=sn}
 C {lab_pin.sym} 1320 330 0 0 {name=l119 lab=tail}
 C {lab_pin.sym} 1340 300 0 0 {name=l120 lab=vss}
+T {same as R1A} 1370 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1470 300 2 0 {name=R2D W=5.73 L=2.15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1470 270 0 0 {name=l121 lab=sn}
 C {lab_pin.sym} 1470 330 0 0 {name=l122 lab=tail}
 C {lab_pin.sym} 1490 300 0 0 {name=l123 lab=vss}
+T {same as R1A} 1520 290 0 0 0.2 0.2 {}
 T {Tail mirror} 400 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M3 L=0.5 W=72 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 0 {name=l15 lab=tail}
