@@ -1,5 +1,5 @@
 # ==========================================================================
-# sequencer.mk    gate-level rx_sequencer from the RTL
+# sequencer.mk    gate-level rx_sequencer, its bench and its flow
 # ==========================================================================
 
 BUILD    ?= build
@@ -30,3 +30,15 @@ $(BUILD)/rx_sequencer.v: $(SEQUENCER_RTL) $(SYNTH_SCRIPT)
 $(BUILD)/rx_sequencer.spice: $(BUILD)/rx_sequencer.v flow/spice_netlist.py $(CELL_SPICE)
 	python3 flow/spice_netlist.py $< -o $@ --cells $(CELL_SPICE) \
 	    --source $(SEQUENCER_RTL) --script $(SYNTH_SCRIPT)
+
+# --------------------------------------------------------------------------
+# Logic bench and OpenROAD flow
+# --------------------------------------------------------------------------
+
+.PHONY: logic flow
+
+logic:
+	bash tb/logic.sh
+
+flow:
+	bash flow/flow.sh
