@@ -12,11 +12,14 @@ Rsrcp    srcp  inp  50
 Rsrcn    srcn  inn  50
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(inp) v(inn) v(outp) v(outn)
 ac dec 40 1e6 20e9
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let gain_dbv = db(gain)
 let phase_deg = cph(gain) * 180 / pi
+wrdata ac_response.txt gain_dbv phase_deg
 meas ac gain_lf find gain_dbv at=1e6
 meas ac phase_lf find phase_deg at=1e6
 let drop = gain_dbv - gain_lf + 3

@@ -1,0 +1,176 @@
+* loadq_tracking.sp    load Q across the swing with and without tracking
+
+* ==========================================================================
+* Schematic leaves and the two cores
+* ==========================================================================
+
+* The leaves are included here, and each core has a name of its own,
+* because signoff puts the extracted rx_core in place of any rx_core.
+.include $ROOT/build/xschem/rx_pair.spice
+.include $ROOT/build/xschem/rx_load.spice
+.include $ROOT/build/xschem/rx_cmfb.spice
+.include $ROOT/build/xschem/rx_bias.spice
+.include $ROOT/tb/rx_load_no_tracking.spice
+
+.subckt loadq_core_tracking gp gn outp outn vcm_ref cm_amp cm_ctl ib_pair ib_loadp ib_loadn
++ ib_cmfb vdd vss
+Xpair  gp gn outn outp ib_pair vss                   rx_pair
+Xloadp outp cm_ctl ib_loadp vdd vss                  rx_load
+Xloadn outn cm_ctl ib_loadn vdd vss                  rx_load
+Xcmfb  outp outn vcm_ref cm_amp ib_cmfb vdd vss      rx_cmfb
+
+* Estimated wire loads of the schematic core
+Cwire_outp   outp   vss  12f
+Cwire_outn   outn   vss  12f
+Cwire_gp     gp     vss   5f
+Cwire_gn     gn     vss   5f
+Cwire_cmamp  cm_amp vss   5f
+Cwire_cmctl  cm_ctl vss  10f
+.ends loadq_core_tracking
+
+* Same core with the loads' tracking branch removed. J1, M2's gate bias and
+* the common-mode loop are kept, so the loop holds the output common mode
+* with nearly the same J1, and M1 carries the current that the injector
+* supplied. gm1, and with it L, is not retuned.
+.subckt loadq_core_plain gp gn outp outn vcm_ref cm_amp cm_ctl ib_pair ib_loadp ib_loadn
++ ib_cmfb vdd vss
+Xpair  gp gn outn outp ib_pair vss                   rx_pair
+Xloadp outp cm_ctl ib_loadp vdd vss                  rx_load_no_tracking
+Xloadn outn cm_ctl ib_loadn vdd vss                  rx_load_no_tracking
+Xcmfb  outp outn vcm_ref cm_amp ib_cmfb vdd vss      rx_cmfb
+
+Cwire_outp   outp   vss  12f
+Cwire_outn   outn   vss  12f
+Cwire_gp     gp     vss   5f
+Cwire_gn     gn     vss   5f
+Cwire_cmamp  cm_amp vss   5f
+Cwire_cmctl  cm_ctl vss  10f
+.ends loadq_core_plain
+
+* ==========================================================================
+* Both cores, common-mode loops closed, each with its own bias
+* ==========================================================================
+Vdd      vdd     0  {vdd}
+Vref     vcm_ref 0  1.0
+
+Iref_tracking   vdd  iref_tracking  50u
+Xbias_tracking  iref_tracking ib_pair_tracking ib_loadp_tracking ib_loadn_tracking
++               ib_cmfb_tracking ib_test_tracking vdd 0                 rx_bias
+Xcore_tracking  gp_tracking gn_tracking outp_tracking outn_tracking vcm_ref
++               cm_tracking cm_tracking ib_pair_tracking ib_loadp_tracking
++               ib_loadn_tracking ib_cmfb_tracking vdd 0                loadq_core_tracking
+
+Iref_plain      vdd  iref_plain  50u
+Xbias_plain     iref_plain ib_pair_plain ib_loadp_plain ib_loadn_plain
++               ib_cmfb_plain ib_test_plain vdd 0                       rx_bias
+Xcore_plain     gp_plain gn_plain outp_plain outn_plain vcm_ref
++               cm_plain cm_plain ib_pair_plain ib_loadp_plain
++               ib_loadn_plain ib_cmfb_plain vdd 0                      loadq_core_plain
+
+* 50 ohm differential drive about the common mode
+Vsrcp_tracking  srcp_tracking  0  dc 1.0
+Vsrcn_tracking  srcn_tracking  0  dc 1.0
+Rsrcp_tracking  srcp_tracking  gp_tracking  50
+Rsrcn_tracking  srcn_tracking  gn_tracking  50
+Vsrcp_plain     srcp_plain     0  dc 1.0
+Vsrcn_plain     srcn_plain     0  dc 1.0
+Rsrcp_plain     srcp_plain     gp_plain     50
+Rsrcn_plain     srcn_plain     gn_plain     50
+
+* AC test currents into the outputs, zero at DC
+Itestp_tracking  0  outp_tracking  dc 0 ac 1
+Itestn_tracking  0  outn_tracking  dc 0 ac 0
+Itestp_plain     0  outp_plain     dc 0 ac 1
+Itestn_plain     0  outn_plain     dc 0 ac 0
+
+.control
+save v(outp_tracking) v(outn_tracking) v(outp_plain) v(outn_plain)
+save v(xcore_tracking.xloadp.ai) v(xcore_tracking.xloadn.ai)
+save v(xcore_plain.xloadp.ai) v(xcore_plain.xloadn.ai)
+
+echo "input_mv output_mv q_outp q_outn output_plain_mv q_plain_outp q_plain_outn" > loadq_tracking.txt
+
+* The two cores share only ideal supplies, which are AC ground, so one AC
+* run takes the Q of both. The nine input steps are those of loadq.
+set q_min = 1e9
+set q_max = -1e9
+set q_min_plain = 1e9
+set q_max_plain = -1e9
+foreach input_mv -100 -75 -50 -25 0 25 50 75 100
+  let half_volts = $input_mv * 1e-3 / 2
+  let volts_p = 1.0 + half_volts
+  let volts_n = 1.0 - half_volts
+  alter vsrcp_tracking dc = $&volts_p
+  alter vsrcn_tracking dc = $&volts_n
+  alter vsrcp_plain dc = $&volts_p
+  alter vsrcn_plain dc = $&volts_n
+  op
+  let output_mv = (v(outp_tracking) - v(outn_tracking)) * 1e3
+  let output_plain_mv = (v(outp_plain) - v(outn_plain)) * 1e3
+  set output_mv = "$&output_mv"
+  set output_plain_mv = "$&output_plain_mv"
+
+  * Test current into outp, then into outn
+  alter @itestp_tracking[acmag] = 1
+  alter @itestn_tracking[acmag] = 0
+  alter @itestp_plain[acmag] = 1
+  alter @itestn_plain[acmag] = 0
+  ac lin 1 900e6 900e6
+  let quality_p = imag(v(xcore_tracking.xloadp.ai)) / real(v(xcore_tracking.xloadp.ai))
+  let quality_plain_p = imag(v(xcore_plain.xloadp.ai)) / real(v(xcore_plain.xloadp.ai))
+  set quality_p = "$&quality_p"
+  set quality_plain_p = "$&quality_plain_p"
+  alter @itestp_tracking[acmag] = 0
+  alter @itestn_tracking[acmag] = 1
+  alter @itestp_plain[acmag] = 0
+  alter @itestn_plain[acmag] = 1
+  ac lin 1 900e6 900e6
+  let quality_n = imag(v(xcore_tracking.xloadn.ai)) / real(v(xcore_tracking.xloadn.ai))
+  let quality_plain_n = imag(v(xcore_plain.xloadn.ai)) / real(v(xcore_plain.xloadn.ai))
+  set quality_n = "$&quality_n"
+  set quality_plain_n = "$&quality_plain_n"
+
+  echo "step $input_mv mV in: with tracking $output_mv mV out, Q $quality_p (outp), $quality_n (outn)"
+  echo "  without tracking $output_plain_mv mV out, Q $quality_plain_p (outp), $quality_plain_n (outn)"
+  echo "$input_mv $output_mv $quality_p $quality_n $output_plain_mv $quality_plain_p $quality_plain_n" >> loadq_tracking.txt
+
+  foreach quality $quality_p $quality_n
+    if $quality lt $q_min
+      set q_min = $quality
+    end
+    if $quality gt $q_max
+      set q_max = $quality
+    end
+  end
+  foreach quality $quality_plain_p $quality_plain_n
+    if $quality lt $q_min_plain
+      set q_min_plain = $quality
+    end
+    if $quality gt $q_max_plain
+      set q_max_plain = $quality
+    end
+  end
+end
+
+echo "note: figures from the schematic leaves"
+echo "q_min = $q_min"
+echo "q_max = $q_max"
+echo "q_min_no_tracking = $q_min_plain"
+echo "q_max_no_tracking = $q_max_plain"
+
+* A spread means nothing once Q is negative anywhere on the swing, which
+* shows either an active load or a node that is no longer inductive
+if $q_min gt 0
+  let q_spread = $q_max / $q_min
+  echo "q_spread = $&q_spread"
+else
+  echo "note: q_spread not printed, Q falls to $q_min on the swing"
+end
+if $q_min_plain gt 0
+  let q_spread_no_tracking = $q_max_plain / $q_min_plain
+  echo "q_spread_no_tracking = $&q_spread_no_tracking"
+else
+  echo "note: q_spread_no_tracking not printed, Q falls to $q_min_plain on the swing"
+end
+.endc
+.end
