@@ -14,9 +14,10 @@ NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all python netlists benches layout layout-png tt crossings test clean
+.PHONY: all python netlists benches layout layout-png model model-fits model-prbs15 \
+        model-swing plots tt crossings test clean
 
-all: python netlists sequencer benches layout
+all: python netlists sequencer benches layout model
 
 # --------------------------------------------------------------------------
 # Python for the measurement code
@@ -69,6 +70,16 @@ doc/rx_core_layout.png: layout/rx_core_png.py $(BUILD)/layout/rx_core.gds
 	klayout -zz -rd gds=$(BUILD)/layout/rx_core.gds -rd png=$@ -r layout/rx_core_png.py
 
 # --------------------------------------------------------------------------
+# Verilog-A model
+# --------------------------------------------------------------------------
+
+model: $(BUILD)/model/rx_gain.osdi
+
+$(BUILD)/model/rx_gain.osdi: model/rx_gain.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# --------------------------------------------------------------------------
 # Bench stimulus
 # --------------------------------------------------------------------------
 
@@ -79,13 +90,46 @@ $(BUILD)/tb/eye_source.inc: measure/prbs.py
 	python3 measure/prbs.py --out $@
 
 # --------------------------------------------------------------------------
+# Records on the model, too long for CI
+# --------------------------------------------------------------------------
+
+# The model bench fits the model at each corner from the extracted core, and
+# the records run on those fits. The transistor figures beside them come from
+# the last sign-off run, where there is one.
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+MODEL_RUNS    := $(BUILD)/model_runs
+SIGNOFF_VALUES := $(BUILD)/signoff/rx_gain/spec/values.csv
+
+model-fits: all
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/rx_gain.toml model --corner $$corner --samples 0 \
+	        --out $(MODEL_RUNS)/$$corner || status=1; \
+	done; exit $$status
+
+model-prbs15: model-fits
+	python3 model/records.py prbs15 --runs $(MODEL_RUNS) --values $(SIGNOFF_VALUES) \
+	    --out doc/records/model_prbs15.rst
+
+model-swing: model-fits
+	python3 model/records.py swing --runs $(MODEL_RUNS) --values $(SIGNOFF_VALUES) \
+	    --out doc/records/model_swing.rst
+
+# --------------------------------------------------------------------------
+# Datasheet curves, from the last sign-off run
+# --------------------------------------------------------------------------
+
+plots: python
+	python3 doc/plots.py --run $(BUILD)/signoff/rx_gain --out doc
+
+# --------------------------------------------------------------------------
 # Tests and sign-off
 # --------------------------------------------------------------------------
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BENCHES := ac eye cmfb step startup selftest power offset hd3 loadq headroom test_step
+BENCHES := ac eye cmfb step startup selftest power offset hd3 loadq headroom test_step \
+           noise loadq_tracking model
 
 # Every bench once at tt, without the mismatch samples
 tt: all

@@ -17,9 +17,9 @@ set size(pair.M4)   {W 4     L 0.5     nf 1}
 # rx_load
 set size(load.RD)   {W 2.85  L 4.635}
 set size(load.M1)   {W 36    L 0.35    nf 2}
-set size(load.M2)   {W 24    L 0.35    nf 2}
+set size(load.M2)   {W 36    L 0.35    nf 2}
 set size(load.J1)   {W 30    L 1       nf 2}
-set size(load.MB)   {W 16    L 1       nf 2}
+set size(load.MB)   {W 8     L 1       nf 2}
 set size(load.MCAP) {W 20    L 5       nf 2}
 set size(load.MC)   {W 18    L 0.35    nf 2}
 set size(load.JR)   {W 2     L 1       nf 1}
@@ -317,8 +317,16 @@ proc tier {tag side x0 ynt nmos pmos nlines plines joins reach} {
 # --------------------------------------------------------------------------
 
 proc draw_pair {} {
-    global size dev xout
+    global size dev xout ydrop yvss
     set yrow 32.0
+
+    # The degeneration's upper row hangs from under the ring, and the tail
+    # and the vss rail move down by whatever a longer resistor adds
+    set head [expr {[dict get $size(pair.R1) L] / 2.0 + 1.0}]
+    set yupper [expr {23.475 - $head}]
+    set ylower [expr {$yupper - 2.0 * $head - 2.85}]
+    set ydrop [expr {$ylower - $head - 12.325}]
+    set yvss [expr {-0.8 + $ydrop}]
     set half [dict create W [expr {[dict get $size(pair.M1) W] / 2.0}] \
                           L [dict get $size(pair.M1) L] \
                           nf [expr {[dict get $size(pair.M1) nf] / 2}]]
@@ -376,14 +384,12 @@ proc draw_pair {} {
     ring -8.6 25.4 8.6 39.8
     foreach x {-8.6 8.6} {
         stack $x 26.0 1 3
-        vwire m3 $x 26.0 -0.8 0.4
-        via via3 $x -0.8
+        vwire m3 $x 26.0 $yvss 0.4
+        via via3 $x $yvss
     }
 
     # Degeneration, two rows of four: A B B A over B A A B
-    set yupper 21.4
-    set ylower 14.4
-    set head [resistor pair.RU $size(pair.R1) 4 0 $yupper]
+    resistor pair.RU $size(pair.R1) 4 0 $yupper
     resistor pair.RL $size(pair.R1) 4 0 $ylower
     set pitch [expr {[dict get $size(pair.R1) W] + 0.48}]
     set ysp(upper) [expr {$yupper + $head + 0.5}]
@@ -412,29 +418,30 @@ proc draw_pair {} {
     }
 
     # Tail mirror
-    mos pair.M3 nfet_01v8 $size(pair.M3) 0 4.5 1 1 0
+    mos pair.M3 nfet_01v8 $size(pair.M3) 0 [expr {4.5 + $ydrop}] 1 1 0
     set w4 [expr {[dict get $size(pair.M4) W] / double([dict get $size(pair.M4) nf])}]
-    mos pair.M4 nfet_01v8 $size(pair.M4) 5.5 [expr {9.0 - $w4 / 2.0}] 1 1 0
-    set ybar [expr {9.0 + 0.275}]
+    mos pair.M4 nfet_01v8 $size(pair.M4) 5.5 [expr {9.0 + $ydrop - $w4 / 2.0}] 1 1 0
+    set ybar [expr {9.0 + $ydrop + 0.275}]
     rect m1 [expr {[col pair.M3 0] - 0.115}] [expr {$ybar - 0.115}] \
             [expr {[col pair.M4 1] + 0.115}] [expr {$ybar + 0.115}]
-    rect m1 [expr {[col pair.M4 1] - 0.115}] 9.0 [expr {[col pair.M4 1] + 0.115}] $ybar
+    rect m1 [expr {[col pair.M4 1] - 0.115}] [expr {9.0 + $ydrop}] \
+            [expr {[col pair.M4 1] + 0.115}] $ybar
     for {set k 0} {$k <= 8} {incr k} {
-        via via1 [col pair.M3 $k] [expr {$k % 2 ? 8.0 : 6.0}]
+        via via1 [col pair.M3 $k] [expr {($k % 2 ? 8.0 : 6.0) + $ydrop}]
     }
-    via via1 [col pair.M4 0] 6.0
-    hwire m2 8.0 [col pair.M3 1] [col pair.M3 7]
-    hwire m2 6.0 -4.2 [col pair.M4 0]
-    via via2 1.6 8.0
-    vwire m3 1.6 8.0 [expr {($ylower + $yupper) / 2.0}] 0.3
+    via via1 [col pair.M4 0] [expr {6.0 + $ydrop}]
+    hwire m2 [expr {8.0 + $ydrop}] [col pair.M3 1] [col pair.M3 7]
+    hwire m2 [expr {6.0 + $ydrop}] -4.2 [col pair.M4 0]
+    via via2 1.6 [expr {8.0 + $ydrop}]
+    vwire m3 1.6 [expr {8.0 + $ydrop}] [expr {($ylower + $yupper) / 2.0}] 0.3
     stack 1.6 [expr {($ylower + $yupper) / 2.0}] 1 3
 
     # Tail taps under the mirror, on the vss rail
-    tap p -4.8 7.0 -0.8
-    via via1 -4.2 6.0
-    vwire m1 -4.2 6.0 -0.8 0.26
+    tap p -4.8 7.0 $yvss
+    via via1 -4.2 [expr {6.0 + $ydrop}]
+    vwire m1 -4.2 [expr {6.0 + $ydrop}] $yvss 0.26
     foreach x {-3.5 0.0 3.5 6.3} {
-        stack $x -0.8 1 4
+        stack $x $yvss 1 4
     }
 }
 
@@ -443,7 +450,7 @@ proc draw_pair {} {
 # --------------------------------------------------------------------------
 
 proc draw_load {tag side} {
-    global size line
+    global size line yvss
     set x0 [expr {$side * 13.5}]
     set nmos {
         {J1   nfet_01v8      6.5  cm_ctl vss g1}
@@ -478,8 +485,8 @@ proc draw_load {tag side} {
     # Supplies to the rails
     set xs [expr {$x0 + $side * 34.0}]
     via via2 $xs $line($tag,n,vss)
-    vwire m3 $xs $line($tag,n,vss) -0.8 0.4
-    via via3 $xs -0.8
+    vwire m3 $xs $line($tag,n,vss) $yvss 0.4
+    via via3 $xs $yvss
     via via2 $xs $line($tag,p,vdd)
     vwire m3 $xs $line($tag,p,vdd) 58.0 0.4
     via via3 $xs 58.0
@@ -581,7 +588,7 @@ proc draw_cmfb {yrow1} {
 # --------------------------------------------------------------------------
 
 proc build {outdir} {
-    global line size xout port_index
+    global line size xout port_index ydrop yvss
     set port_index 0
     set xout [expr {[dict get $size(cmfb.RS) L] / 2.0 + 1.85}]
     snap internal
@@ -613,7 +620,7 @@ proc build {outdir} {
     }
 
     # Rails
-    hwire m4 -0.8 -48.0 48.0 1.0
+    hwire m4 $yvss -48.0 48.0 1.0
     hwire m4 58.0 -48.0 48.0 1.0
 
     # Ports
@@ -624,12 +631,12 @@ proc build {outdir} {
     label_port vcm_ref  m2 -2.0 $line(cmfb,n,vcm_ref)
     label_port cm_amp   m2 2.0  $line(cmfb,n,cm_amp)
     label_port cm_ctl   m2 0.0  40.6
-    label_port ib_pair  m1 2.0  9.275
+    label_port ib_pair  m1 2.0  [expr {9.275 + $ydrop}]
     label_port ib_loadp m2 -33.5 $line(loadp,n,ib)
     label_port ib_loadn m2 33.5  $line(loadn,n,ib)
     label_port ib_cmfb  m2 -7.5 $line(cmfb,n,ib)
     label_port vdd      m4 0.0  58.0
-    label_port vss      m4 -20.0 -0.8
+    label_port vss      m4 -20.0 $yvss
 
     file mkdir $outdir
     cd $outdir

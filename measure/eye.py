@@ -45,9 +45,9 @@ def hold_levels(time, vout):
     return high, low
 
 
-def sample_grid(latency):
+def sample_grid(latency, period_bits=prbs.PERIOD_BITS):
     """Sample times of the second period, one row per bit, one column per phase."""
-    bits = np.arange(prbs.PERIOD_BITS, 2 * prbs.PERIOD_BITS)
+    bits = np.arange(period_bits, 2 * period_bits)
     phases = np.arange(PHASES) * prbs.UNIT_INTERVAL / PHASES
     starts = prbs.PRBS_START + (bits + latency) * prbs.UNIT_INTERVAL
     return starts[:, None] + phases[None, :]
@@ -55,7 +55,7 @@ def sample_grid(latency):
 
 def scan_latency(time, vout, bits, threshold, latency):
     """Best phase at one latency: (errors, opening, phase index)."""
-    samples = np.interp(sample_grid(latency), time, vout)
+    samples = np.interp(sample_grid(latency, bits.size), time, vout)
     ones = bits == 1
     openings = samples[ones].min(axis=0) - samples[~ones].max(axis=0)
     phase = int(np.argmax(openings))
@@ -64,7 +64,7 @@ def scan_latency(time, vout, bits, threshold, latency):
     return errors, float(openings[phase]), phase
 
 
-def measure_eye(time, vout, report):
+def measure_eye(time, vout, report, bits=None):
     time, vout = common.strictly_increasing(time, vout)
     high, low = hold_levels(time, vout)
     swing = high - low
@@ -76,12 +76,12 @@ def measure_eye(time, vout, report):
         raise NoValue(f"DC output swing {swing * 1e3:.4g} mV is under the input swing "
                       f"{MIN_SWING * 1e3:.4g} mV")
 
-    last = sample_grid(MAX_LATENCY)[-1, -1]
-    common.check_span(time, LOW_WINDOW[0], last, "the second PRBS7 period")
+    bits = prbs.prbs7() if bits is None else bits
+    last = sample_grid(MAX_LATENCY, bits.size)[-1, -1]
+    common.check_span(time, LOW_WINDOW[0], last, "the second PRBS period")
 
     # A bit is decided by the sign of the differential output, so an offset
     # that moves the eye off zero counts against it
-    bits = prbs.prbs7()
     best = None
     for latency in range(MAX_LATENCY + 1):
         errors, opening, phase = scan_latency(time, vout, bits, 0.0, latency)

@@ -33,6 +33,25 @@ def whole_periods(time, frequency):
     return count, time[-1] - count * period
 
 
+def tone_lines(time, values, frequency):
+    """Amplitudes of the tone and its third harmonic, over whole periods."""
+    time, values = common.strictly_increasing(time, values)
+    count, start = whole_periods(time, frequency)
+    start = max(start, time[0])
+    uniform = start + np.arange(count * POINTS) / (POINTS * frequency)
+    spectrum = np.fft.rfft(CubicSpline(time, values)(uniform))
+    magnitude = np.abs(spectrum)
+    fundamental = magnitude[count]
+    amplitude = 2 * fundamental / uniform.size
+    if not amplitude > TONE_FLOOR * (abs(magnitude[0]) / uniform.size + 1):
+        raise NoValue(f"no tone at {frequency / 1e6:.4g} MHz")
+    strongest = int(np.argmax(magnitude[1:])) + 1
+    if strongest != count:
+        raise NoValue(f"strongest line is at {strongest * frequency / count / 1e6:.4g} MHz, "
+                      f"not at the tone")
+    return amplitude, 2 * magnitude[3 * count] / uniform.size
+
+
 def measure_tone(time, vout, frequency, report):
     time, vout = common.strictly_increasing(time, vout)
     count, start = whole_periods(time, frequency)
@@ -41,18 +60,7 @@ def measure_tone(time, vout, frequency, report):
     _, held = common.window(time, vout, start, time[-1])
     report.set("vout_pp_mv", (held.max() - held.min()) * 1e3)
 
-    uniform = start + np.arange(count * POINTS) / (POINTS * frequency)
-    spectrum = np.fft.rfft(CubicSpline(time, vout)(uniform))
-    magnitude = np.abs(spectrum)
-    fundamental = magnitude[count]
-    third = magnitude[3 * count]
-    amplitude = 2 * fundamental / uniform.size
-    if not amplitude > TONE_FLOOR * (abs(magnitude[0]) / uniform.size + 1):
-        raise NoValue(f"no tone at {frequency / 1e6:.4g} MHz")
-    strongest = int(np.argmax(magnitude[1:])) + 1
-    if strongest != count:
-        raise NoValue(f"strongest line is at {strongest * frequency / count / 1e6:.4g} MHz, "
-                      f"not at the tone")
+    fundamental, third = tone_lines(time, vout, frequency)
     if not third > 0:
         raise NoValue("third harmonic is exactly zero")
     report.set("hd3_dbc", 20 * np.log10(third / fundamental))

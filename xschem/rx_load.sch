@@ -24,12 +24,12 @@ C {lab_pin.sym} 380 150 0 0 {name=l5 lab=g1}
 C {lab_pin.sym} 420 180 0 0 {name=l6 lab=ai}
 C {lab_pin.sym} 420 150 0 0 {name=l7 lab=vdd}
 T {gyrator CS device, standard Vt leaves M2 headroom at 1.98 V} 450 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 150 0 0 {name=M2 L=0.35 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 150 0 0 {name=M2 L=0.35 W=36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 0 {name=l8 lab=ai}
 C {lab_pin.sym} 980 150 0 0 {name=l9 lab=ib}
 C {lab_pin.sym} 1020 180 0 0 {name=l10 lab=g1}
 C {lab_pin.sym} 1020 150 0 0 {name=l11 lab=vdd}
-T {gyrator CG device, large overdrive, gate over 6 um2 for offset} 1050 140 0 0 0.2 0.2 {}
+T {gyrator CG device, wide for saturation at 1.98 V and 100 C, gate over 6 um2 for offset} 1050 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=J1 L=1 W=30 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l12 lab=g1}
 C {lab_pin.sym} 980 300 0 0 {name=l13 lab=cm_ctl}
@@ -37,12 +37,12 @@ C {lab_pin.sym} 1020 330 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 1020 300 0 0 {name=l15 lab=vss}
 T {J1 about 100 to 170 uA, steered by the CMFB} 1050 290 0 0 0.2 0.2 {}
 T {Gate bias of M2} 400 390 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=MB L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=MB L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l16 lab=ib}
 C {lab_pin.sym} 380 500 0 0 {name=l17 lab=ib}
 C {lab_pin.sym} 420 530 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 420 500 0 0 {name=l19 lab=vss}
-T {diode, holds M2 gate near 0.6 V} 450 490 0 0 0.2 0.2 {}
+T {diode, narrow to lift M2 gate and cut its overdrive} 450 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=MCAP L=5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 980 500 0 0 {name=l21 lab=ib}
