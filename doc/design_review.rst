@@ -197,16 +197,21 @@ findings and what the design now does about each.
      - A CMFB fault that patches only the schematic leaves the extracted
        layout unchanged once rx_core is drawn, so it would not be caught.
      - The CMFB fault patches the schematic and the layout script alike, so
-       LVS matches and cmfb_pm alone catches it. The layout fault leaves cm_ctl
-       off one load in the script alone and is caught by LVS.
-     - the faults check of both configurations
+       LVS matches and cmfb_pm alone catches it. The degeneration fault, ten
+       times too long, patches the rx_pair schematic and the layout script
+       alike, and the script moves the tail down to fit it. The layout fault
+       leaves cm_ctl off one load in the script alone and is caught by LVS.
+     - the faults check of both configurations (cmfb_pm, gain, model_gain
+       and LVS)
    * - DR-15
      - blocks rows
      - Two real poles cannot fit the shunt-peaked response (pole Q near 0.63),
        so a model built that way misses the bandwidth by 11 % or more.
      - The model's two poles are one pair with its own Q, with the zero, built
        with ddt() on internal nodes.
-     - not built yet (the model is listed in signoff/pending)
+     - model_bw at every corner (0.27 to 0.74 % in the sign-off run of
+       2026-12-23, extracted core against the model); pytest of fit.py on the
+       ideal response and on one with real poles
    * - DR-16
      - minor
      - rx_core.toml was to include a locked limits file that the lock did
@@ -263,7 +268,8 @@ was drawn.
      - budget
      - Power is 4.80 mW at tt against the plan's 3.5 mW, because the sensing
        copy and mirror legs of each load carry more than budgeted. The row
-       (5.2 mW) is met.
+       (5.2 mW) is met, at 4.69 mW after M2 and MB were resized for headroom
+       at 1.98 V and 100 C (sign-off run of 2026-12-23).
      - None yet. The load is to be redesigned for headroom at 1.62 V once
        the specification is built, and its tracking currents are revisited
        then.

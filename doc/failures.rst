@@ -62,8 +62,9 @@ swing (doc/records/load_q_spread_1.rst; 5.8 to 7.1 in the CI run of
 At ss_cold and ss_hot the load's Q fell by a factor of 2.4 and 3.6 from the
 low-current to the high-current end of the swing, in the one-load bench of the
 first landing (its CI run of `signoff run`). The bench that drives the whole
-extracted core with its loop closed gives 1.79 at ss_cold and 4.57 at ss_hot
-(`signoff run` of the drawn core). At 1.62 V the inductor node
+extracted core with its loop closed gave 1.79 at ss_cold and 4.57 at ss_hot
+(`signoff run` of the drawn core), and 1.75 and 4.04 after the resize of
+note 1.9. At 1.62 V the inductor node
 ai sits near 1.33 V, fixed by vcm_ref and the drop across R_D, so M1 and the
 injector have under 0.3 V, and M1, the injector and, at the high-current end,
 J1 run near or in triode. Halving the injection (alpha k = 0.5) and doubling M1
@@ -99,6 +100,29 @@ With a mirror load sized for the amplifier alone, the node under the
 reference resistor sat 8 to 16 mV from vcm_ref in the same runs, so the step
 was off by up to 1.6 %. The mirror devices now run at the current density
 of the master PMOS, whose gate they drive, and the error is within 0.7 mV.
+
+1.9 M2 out of saturation at 1.98 V and 100 C
+--------------------------------------------
+
+At ff, 1.98 V, 100 C with low resistors, M2 left saturation from mid-swing on
+one side, 57 mV short (headroom bench on the schematic leaves). M2's gate sat
+on the MB diode near 0.6 V, so M2 ran at a large overdrive and its saturation
+voltage took most of the room between ai and M1's gate. Five sizes were tried
+on a copy of the project with the rx_load netlist changed by hand, each with
+the headroom bench at that crossing and ac, loadq, cmfb, startup and step at
+the four corners (`signoff sim --schematic`, 2026-12-23):
+
+- MB narrowed from 16 to 4 um: M2 +40 mV, but at ss_cold Q fell to between
+  -0.01 and 0.15 and settle rose to 1924 ps.
+- M2 widened from 24 to 40 um: M2 +18 mV, but at ss_hot Q fell to between
+  -0.05 and 0.10, the loop's DC gain to 17 dB and the bandwidth to 1061 MHz.
+- M2 30 um and MB 10 um: every row held, M2 -15 mV.
+- M2 32 um and MB 8 um: every row held, M2 +3 mV.
+- M2 36 um and MB 8 um: every row held, M2 +16 mV.
+
+The last is kept, in the schematic and the layout script. On the drawn core
+the row load_m2_headroom_ff_hot reads +16.5 mV, and the Q spread at ss_hot
+fell from 4.57 to 4.04 (`signoff run` of 2026-12-23).
 
 2. Benches
 ==========

@@ -194,8 +194,8 @@ def record_prbs(runs, values, command):
     if gaps:
         lines += [f"The model's PRBS7 eye lies {min(gaps):+.1f} to {max(gaps):+.1f} points from the",
                   "transistors'. The model holds one pole pair and a zero fitted up to three",
-                  "bandwidths, so the poles above that band, which close the transistors'",
-                  "eye further, are left out.", ""]
+                  "bandwidths, and it does not follow the stage's response above that band.",
+                  ""]
     lines += ["Every eye is 40 % or more with no bit error.", ""] if not failures else \
         ["The following runs miss 40 % or show errors:", ""] + [f"- {f}" for f in failures] + [""]
     return "\n".join(lines), failures

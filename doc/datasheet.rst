@@ -1,0 +1,316 @@
+.. ==========================================================================
+.. datasheet.rst    rx_gain receive gain stage datasheet
+.. ==========================================================================
+
+==========================================
+rx_gain receive gain stage, SKY130
+==========================================
+
+1. Description
+==============
+
+rx_gain is the receive gain stage of a die-to-die link in SKY130. It is a
+fully differential nfet_01v8_lvt pair with res_high_po source degeneration,
+loaded on each side by a resistor in series with a Wu current-reuse active
+inductor. A bias-tracking branch holds the inductor's transconductance as the
+signal current swings, so the loads act as constant-Q inductors and the stage
+peaks like a shunt-peaked amplifier with no coil on the die. A common-mode
+loop holds the output common mode at vcm_ref, which is also the input common
+mode, so stages cascade at 1.62 V.
+
+A self-test path isolates the input, applies differential steps of +50 mV
+and -50 mV (vcm_ref / 20, set by a resistor ratio), and reads the sign of the
+output with a StrongARM comparator. A small sequencer runs the test from
+test_start and reports on test_pass.
+
+The blocks are shown in the following diagram. rx_bias feeds every analog
+block and is not drawn. rx_core (rx_pair, both rx_load and rx_cmfb) is the
+drawn and extracted part.
+
+::
+
+                 vcm_ref                         vcm_ref
+                    |                               |
+   inp  +-----------v---+  gp   +---------+  outp   +---------+
+   ---->| rx_testgate   |------>| rx_pair |--+----->| rx_cmfb |--- cm_amp --+
+   inn  | pass gates,   |  gn   | lvt +   |  |      +---------+             |
+   ---->| step ladder   |------>| R_deg   |--|--+                           |
+        +-------^-------+       +---------+  |  |   +-------------------+   |
+                |                       outp |  +---| rx_load, two      |<--+ cm_ctl
+        test_en, step_pol               outn |      | R_D + Wu inductor |
+                |                            |      | + tracking branch |
+        +-------+------+   dout   +----------v---+  +-------------------+
+        | rx_sequencer |<---------| rx_strongarm |<--- clk_cmp
+        +--------------+          +--------------+
+     clk, rst_n, test_start in, test_pass out
+
+The stage is non-inverting. outp - outn follows inp - inn, and dout is 1 when
+the comparator's inp is above its inn.
+
+2. Pins
+=======
+
+The pins of rx_gain are listed in the following table.
+
+========== =========== =================== ====================================================
+Pin        Type        Level               Function
+========== =========== =================== ====================================================
+vdd, vss   supply      1.62 to 1.98 V      one supply for the analog blocks and the logic
+inp, inn   analog in   common mode 1.00 V  signal input from the channel
+outp, outn analog out  common mode vcm_ref drives the next stage and the comparator
+vcm_ref    analog in   1.00 V              common-mode target, drives gates and the ladder only
+iref       analog in   50 uA into the pin  reference current, sourced from vdd
+clk        digital in  50 MHz, test only   comparator and sequencer clock
+rst_n      digital in  low resets          asynchronous reset of every flip-flop
+test_start digital in  rising edge         starts the self-test
+test_pass  digital out high is pass        valid 30 clk cycles after test_start rises
+========== =========== =================== ====================================================
+
+3. Operating conditions
+=======================
+
+Every figure of section 4 holds over the conditions in the following table.
+
+=============================== ==============================================================
+Condition                       Value
+=============================== ==============================================================
+Supply                          1.62 to 1.98 V
+Junction temperature            0 to 100 C
+Process                         SKY130 tt, ss and ff, resistors and capacitors typical, high and low
+vcm_ref                         1.00 V
+iref                            50 uA
+Source                          50 ohm differential, 50 ps edges
+Channel                         lumped, 6 dB loss at 1 GHz
+Load on outp and outn           the input path of a second rx_gain and the idle comparator
+clk                             50 MHz, levels 0 and vdd, during the self-test only
+=============================== ==============================================================
+
+The corners used are given in the following table.
+
+========= ======= ====== ===== ======================
+Corner    Process Supply Temp  Resistors, capacitors
+========= ======= ====== ===== ======================
+tt        tt      1.80 V 27 C  typical
+ss_cold   ss      1.62 V 0 C   high
+ss_hot    ss      1.62 V 100 C high
+ff_cold   ff      1.98 V 0 C   low
+========= ======= ====== ===== ======================
+
+4. Electrical characteristics
+=============================
+
+The rows of the specification and of the project are given in the following
+table. Every value comes from ``signoff run signoff/rx_gain.toml`` of
+2026-12-23, after M2 and MB of the load were resized (its spec/values.csv),
+except core_gain, which comes from ``signoff run signoff/rx_core.toml`` of
+the same day. "Extracted core" means that the benches simulated the Magic
+extraction of rx_core, with the test path, bias and comparator from their
+schematics. The worst value is the least favourable over the four corners.
+
+======================= ================ ============ =========================== ======================== ======
+Row                     Limit            tt           Worst (corner)              Source                   Status
+======================= ================ ============ =========================== ======================== ======
+gain                    at least 6 dB    9.53 dB      8.45 dB (ff_cold)           extracted core           met
+bandwidth               at least 900 MHz 1994 MHz     1194 MHz (ss_hot)           extracted core           met
+eye                     at least 40 %    52.6 %       44.7 % (ss_hot)             extracted core           met
+function_tt             0 bit errors     0            tt only                     extracted core           met
+function                0 bit errors     0            0 (every corner)            extracted core           met
+cmfb_pm                 at least 50 deg  81.4 deg     79.9 deg (ss_cold)          extracted core           met
+settle                  at most 1000 ps  260 ps       436 ps (ss_hot)             extracted core           met
+startup                 at most 50 mV    2.55 mV      5.87 mV (ff_cold)           extracted core           met
+mismatch_yield          at least 0.95    ss_cold only 1.00 of 40 (ss_cold)        extracted core           met
+selftest                1                1            1 (every corner)            extracted core and logic met
+power                   at most 5.2 mW   4.69 mW      tt only                     extracted core           met
+model_bw                at most 10 %     0.43 %       0.74 % (ff_cold)            model and extracted core met
+model_gain              at least 6 dB    9.53 dB      8.45 dB (ff_cold)           model                    met
+logic_bench             0 failures       0            no corners                  RTL in Icarus            met
+logic_reset             0 unknowns       0            no corners                  RTL in Icarus            met
+flow_violations         0                0            slow and fast               routed sequencer         met
+flow_setup              at least 0 ns    5.94 ns      slow and fast               routed sequencer         met
+flow_hold               at least 0 ns    0.211 ns     slow and fast               routed sequencer         met
+offset_sigma (stretch)  at most 4 mV     2.79 mV      tt only, 40 samples         extracted core           met
+hd3 (stretch)           at most -35 dBc  -53.5 dBc    tt only                     extracted core           met
+load_q_spread           at most 2        1.11         4.04 (ss_hot)               extracted core           open
+load_q_spread_ff_hot    at most 2        ff_cold only 1.18 (ff, 1.98 V, 100 C)    extracted core           met
+load_m2_headroom_ff_hot at least 0 mV    ff_cold only 16.5 mV (ff, 1.98 V, 100 C) schematic leaves         met
+test_step_pos           45 to 55 mV      50.49 mV     50.60 mV (ss_hot)           extracted core           met
+test_step_neg           -55 to -45 mV    -50.49 mV    -50.60 mV (ss_hot)          extracted core           met
+noise_res_share         at least 1 %     18.2 %       tt only                     extracted core           met
+core_gain               at least 6 dB    9.48 dB      8.34 dB (ff_cold)           extracted core alone     met
+======================= ================ ============ =========================== ======================== ======
+
+The load's Q spread stays open at ss_hot. At 1.62 V the inductor node sits
+near 1.33 V, so M1 and the injector of the tracking branch run in triode
+there. Three recorded attempts did not bring it under 2, and the binding
+rows hold at that corner.
+
+The rows that report a figure without a limit are given in the following
+table, from the same run.
+
+============================== ======== =========================================================== ================
+Row                            tt       Other corners                                               Source
+============================== ======== =========================================================== ================
+input_noise, 200 kHz to 2 GHz  193.5 uV tt only                                                     extracted core
+load_q_min                     1.96     0.18 (ss_hot) to 2.34 (ff_cold)                             extracted core
+load_q_max                     2.18     0.72 (ss_hot) to 2.79 (ff_cold)                             extracted core
+load_q_spread_with_tracking    1.16     2.02 (ss_cold), 4.54 (ss_hot), 1.18 (ff_cold)               schematic leaves
+load_q_spread_without_tracking 1.11     82.7 (ss_cold), none at ss_hot (Q negative), 1.08 (ff_cold) schematic leaves
+============================== ======== =========================================================== ================
+
+Input-referred noise is taken from ``.noise`` with the source resistors
+noiseless, so it is the stage's own noise. The poly resistors give 18.2 % of
+the output noise power. At ff_cold the kit gives the fully-on nfet_03v3_nvt
+pass gates a negative noise density, so no noise figure is stated there. The
+comparator's noise is not stated, because ngspice has no periodic noise
+analysis and no estimate from ``.noise`` was made.
+
+5. Typical curves
+=================
+
+Each plot is drawn by doc/plots.py (``make plots``) from the run folder of
+the sign-off run of section 4.
+
+.. figure:: ac_response.png
+
+   Differential response from the pins through the pass gates, with the next
+   stage as load, at each corner (extracted core).
+
+.. figure:: eye_worst.png
+
+   PRBS7 eye at 2 Gb/s through the 6 dB channel at the worst corner (extracted
+   core).
+
+.. figure:: load_q.png
+
+   Load Q at 900 MHz across the output swing, with and without the tracking
+   branch, at tt and ss_cold (schematic leaves, bench-only copy of rx_load
+   without the branch). At tt the two are equally flat. At ss_cold the load
+   without the branch is barely inductive at one end of the swing.
+
+.. figure:: cmfb_loop.png
+
+   Common-mode loop gain by Tian's method at the break between cm_amp and
+   cm_ctl (extracted core).
+
+6. Behavioural model
+====================
+
+model/rx_gain.va is a Verilog-A model for OpenVAF with the pins inp, inn,
+outp, outn, vcm_ref, vdd and vss. It holds the input capacitance and
+resistance, tanh limiting, a pole pair with a zero, a common-mode pole that
+follows vcm_ref, the output resistance and the supply current. The model
+bench fits it at each corner from block runs on the extracted core and
+compares it with the transistors in the ac bench's own source and load. The
+fitted parameters are given in the following table, from the same run.
+
+======= ==== ========= ===== ========= ========== ========== ========= =========== ============== ===================
+Corner  A0   f_p (MHz) Q_p   f_z (MHz) V_lim (mV) f_cm (MHz) C_in (fF) R_out (ohm) Model bw (MHz) Transistor bw (MHz)
+======= ==== ========= ===== ========= ========== ========== ========= =========== ============== ===================
+tt      3.00 2087      0.542 1257      234        29.9       177       539         2003           1994
+ss_cold 3.40 1178      0.439 503       226        29.1       183       623         1589           1580
+ss_hot  3.09 1264      0.424 611       284        16.8       178       683         1197           1194
+ff_cold 2.65 2045      0.496 1047      236        37.2       171       422         2492           2474
+======= ==== ========= ===== ========= ========== ========== ========= =========== ============== ===================
+
+The PRBS15 eyes and the swing sweeps run on the model (``make model-prbs15``
+and ``make model-swing``), and their results are kept in
+doc/records/model_prbs15.rst and doc/records/model_swing.rst. The model's
+HD3 comes from one tanh fitted to a DC sweep of plus and minus 400 mV, and it
+overstates the stage's HD3 at 400 mVpp (about -43 dBc against -53.5 dBc at
+tt), so the model is not a distortion model.
+
+7. Self-test
+============
+
+The sequencer synchronises test_start with two flip-flops, asserts test_en,
+and runs sixteen clk cycles. The sequence is given in the following table,
+counted in rising clk edges after test_start rises.
+
+============ ===============================================================
+clk edge     Action
+============ ===============================================================
+1 and 2      test_start passes the two synchroniser flip-flops
+3            test_en rises, step_pol = 1, the +50 mV step is applied
+3 to 6       the step settles through the stage (four cycles)
+7 to 10      dout is read on four falling clk edges, each must be 1
+11           step_pol = 0, the -50 mV step is applied
+11 to 14     the step settles
+15 to 18     dout is read on four falling clk edges, each must be 0
+19           test_en falls and test_pass is set from the eight reads
+30           the tester reads test_pass
+============ ===============================================================
+
+The comparator is clocked by clk_cmp, which the kit's clock-gate cell passes
+only while test_en is high. dout is read on the falling edge of clk, half a
+period after the comparator's decision. test_pass holds its value until the
+next test or rst_n.
+
+The step of each sign, from the test_step bench (rx_testgate with its bias
+driving the core's input) in the same run, is given in the following table.
+
+========= ========== ==========
+Corner    Positive   Negative
+========= ========== ==========
+tt        50.49 mV   -50.49 mV
+ss_cold   50.54 mV   -50.54 mV
+ss_hot    50.60 mV   -50.60 mV
+ff_cold   50.42 mV   -50.42 mV
+========= ========== ==========
+
+In the selftest bench (extracted core, gate-level sequencer at transistor
+level) test_en rose 55.4 to 55.8 ns after test_start at every corner, every
+read was right, and test_pass was high at 30 cycles.
+
+8. Layout
+=========
+
+rx_core is drawn by layout/rx_core.tcl in Magic, 97.0 by 83.4 um, and passes
+the kit's KLayout DRC, Magic's full rules and LVS (``signoff run
+signoff/rx_core.toml``). The pair is a common-centroid ABBA row with dummies,
+the degeneration resistors are interleaved in common centroid, the loads are
+mirrored about the axis, and outp and outn run as a symmetric pair (19.2 and
+19.7 fF of wiring). The sequencer is routed by the kit's OpenROAD flow on a
+60 by 60 um die with 64 logic cells.
+
+.. figure:: rx_core_layout.png
+
+   Layout of rx_core.
+
+9. Tester's procedure
+=====================
+
+The self-test needs the supply, the two bias pins, a clock and two digital
+pins. The steps are the following.
+
+1. Apply vdd between 1.62 and 1.98 V, vcm_ref at 1.00 V and 50 uA into iref,
+   with rst_n held low (0 V). Hold inp and inn at 1.00 V, or leave them on an
+   idle channel at that common mode.
+2. Wait 2 us after vdd reaches its level, so that the bias and the
+   common-mode loop settle.
+3. Start clk at 50 MHz (levels 0 and vdd, edges of 1 ns or faster, where the
+   benches used 0.1 ns through a kit inverter), then take rst_n high.
+4. Take test_start from low to high at least two clk cycles after rst_n
+   rises. Hold it high for at least two clk cycles. It may stay high.
+5. Read test_pass 30 clk cycles (600 ns) or more after test_start rises.
+   A level above vdd / 2 is a pass.
+6. To run the test again, take test_start low for at least two clk cycles and
+   raise it again. rst_n low at any time ends the test and clears test_pass.
+
+A pass shows that the bias tree delivers its currents, that the pair, both
+loads and the common-mode loop hold an operating point in which a 50 mV step
+of either sign reaches the output with the right sign and beyond the
+comparator's offset, and that the step ladder, the step gates, the
+comparator, the clock gate and the sequencer work. A stuck, inverted or
+step-blind output fails it.
+
+The self-test cannot see the following:
+
+- the pass gates' path from inp and inn, which is open during the test, and
+  the input pins themselves;
+- the gain beyond its sign and a margin over the comparator's offset, the
+  bandwidth, the peaking, the load Q and the eye, because the steps are read
+  at DC after four cycles;
+- noise, power and the accuracy of the output common mode, beyond what keeps
+  the comparator working;
+- the stage's own offset, unless it exceeds the amplified step;
+- anything in the next stage.

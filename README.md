@@ -10,6 +10,10 @@ of either sign (vcm_ref / 20, set by a resistor ratio so that the resistor
 corner cancels), and reads the sign of the output with a StrongARM
 comparator, run by a small sequencer from one pin.
 
+The datasheet, with the pins, operating conditions, every row with its run,
+the main curves, the self-test timing and the tester's procedure, is
+doc/datasheet.rst.
+
 ## 1. Block diagram
 
 The signal runs left to right. rx_bias feeds every analog block and is not
@@ -42,98 +46,122 @@ test path. The layout is shown in doc/rx_core_layout.png.
 
 Every row of the locked specification is listed in the following table. The
 extracted figures come from `signoff run signoff/rx_gain.toml` of 2026-12-23
-on the drawn core, at tt (1.8 V, 27 C) and at the worst of ss_cold, ss_hot
-and ff_cold, with the mismatch rows from its fixed-seed samples. The
-schematic figures come from `signoff sim ... --schematic` of each bench at tt
-on the same day, with the resistors at the generator widths and without wire
-loads. signoff's own values.csv marks every row of this configuration as
-schematic, because each bench also holds schematic blocks. The decks that it
-simulated include the Magic extraction of rx_core (their cells.spice).
+on the drawn core, after M2 and MB of the load were resized (doc/failures.rst,
+note 1.9), at tt (1.8 V, 27 C) and at the worst of ss_cold, ss_hot and
+ff_cold, with the mismatch rows from its fixed-seed samples. The schematic
+figures come from `signoff sim ... --corner tt --schematic --samples 0` of
+each bench on the same day, without wire loads. signoff's own values.csv
+marks every row of this configuration as schematic, because each bench also
+holds schematic blocks. The decks that it simulated include the Magic
+extraction of rx_core (their cells.spice). The model rows compare the
+Verilog-A model, fitted at each corner, with the extracted core.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst other corner | Status |
 |---|---|---|---|---|---|
-| gain | at least 6 dB | 9.50 dB | 9.56 dB | 8.48 dB (ff_cold) | met |
-| bandwidth | at least 900 MHz | 2473 MHz | 2008 MHz | 1195 MHz (ss_hot) | met |
-| eye | at least 40 % of the DC swing | 55.8 % | 53.2 % | 45.3 % (ss_hot) | met |
+| gain | at least 6 dB | 9.48 dB | 9.53 dB | 8.45 dB (ff_cold) | met |
+| bandwidth | at least 900 MHz | 2459 MHz | 1994 MHz | 1194 MHz (ss_hot) | met |
+| eye | at least 40 % of the DC swing | 55.0 % | 52.6 % | 44.7 % (ss_hot) | met |
 | function_tt | 0 bit errors, tt only | 0 | 0 | not run there | met |
 | function | 0 bit errors | 0 | 0 | 0 at every corner | met |
-| cmfb_pm | at least 50 deg | 81.0 deg | 79.3 deg | 77.9 deg (ff_cold) | met |
-| settle | at most 1000 ps | 200 ps | 255 ps | 423 ps (ss_hot) | met |
-| startup | at most 50 mV | 2.36 mV | 2.35 mV | 5.71 mV (ff_cold) | met |
-| mismatch_yield | at least 0.95 of 40 samples, ss_cold only | not run there | not run there | 1.00 (ss_cold) | met |
+| cmfb_pm | at least 50 deg | 82.9 deg | 81.4 deg | 79.9 deg (ss_cold) | met |
+| settle | at most 1000 ps | 205 ps | 260 ps | 436 ps (ss_hot) | met |
+| startup | at most 50 mV | 2.56 mV | 2.55 mV | 5.87 mV (ff_cold) | met |
+| mismatch_yield | at least 0.95 of 40 samples, ss_cold only | not run | not run there | 1.00 (ss_cold) | met |
 | selftest | 1 | 1 | 1 | 1 at every corner | met |
-| power | at most 5.2 mW, tt only | 4.79 mW | 4.82 mW | not run there | met |
-| model_bw | at most 10 % | no figure | no figure | no figure | pending, model not built |
-| logic_bench | 0 failures | no figure | no figure | no figure | pending, bench not built |
-| logic_reset | 0 unknown outputs | no figure | no figure | no figure | pending, test not built |
-| flow_violations | 0 | no figure | no figure | no figure | pending, flow not built |
-| flow_setup | at least 0 ns | no figure | no figure | no figure | pending, flow not built |
-| flow_hold | at least 0 ns | no figure | no figure | no figure | pending, flow not built |
-| offset_sigma (stretch) | at most 4 mV, sigma of 40 samples | 2.33 mV | 2.50 mV | not run there | met |
-| hd3 (stretch) | at most -35 dBc, tt only | -52.1 dBc | -53.4 dBc | not run there | met |
-| load_q_min (reported) | none | 2.31 | 1.90 | 0.14 (ss_hot) | reported |
-| load_q_max (reported) | none | 2.71 | 2.11 | 2.55 (ff_cold) | reported |
+| power | at most 5.2 mW, tt only | 4.66 mW | 4.69 mW | not run there | met |
+| model_bw | at most 10 % | 0.10 % | 0.43 % | 0.74 % (ff_cold) | met |
+| logic_bench | 0 failures | RTL | 0 | no corners | met |
+| logic_reset | 0 unknown outputs | RTL | 0 | no corners | met |
+| flow_violations | 0 | routed | 0 | slow and fast in one run | met |
+| flow_setup | at least 0 ns | routed | 5.94 ns | slow and fast in one run | met |
+| flow_hold | at least 0 ns | routed | 0.211 ns | slow and fast in one run | met |
+| offset_sigma (stretch) | at most 4 mV, sigma of 40 samples | not run | 2.79 mV | not run there | met |
+| hd3 (stretch) | at most -35 dBc, tt only | -52.2 dBc | -53.5 dBc | not run there | met |
+| load_q_min (reported) | none | 2.41 | 1.96 | 0.18 (ss_hot) | reported |
+| load_q_max (reported) | none | 2.84 | 2.18 | 2.79 (ff_cold) | reported |
 
-The rows model_bw, logic_bench, logic_reset and the three flow rows have no
-figure because their parts are not built yet. They stand in signoff/pending
-with the other open items.
+The logic rows come from the Icarus bench and reset test of the RTL, with
+the kit's cell models, and the flow rows from the kit's stock OpenROAD flow
+at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a
+5 % derate, in the same sign-off run. The flow's worst setup slack is at the
+slow corner and its worst hold slack at the fast one.
 
 The project adds rows of its own, listed in the following table from the
 same runs. loadq drives both loads of rx_core through its own pair, with the
 common-mode loop closed, in nine input steps from -100 to +100 mV
 differential, and takes Q at 900 MHz from an AC test current at each output.
 headroom reads the margins of the schematic leaves at the same steps.
-test_step drives the pair's input from rx_testgate in test mode. core_gain
-is the gain of rx_core alone, judged by signoff/rx_core.toml.
+loadq_tracking does the same on the schematic leaves, once with rx_load and
+once with a bench-only copy without the tracking branch. test_step drives
+the pair's input from rx_testgate in test mode. noise is `.noise` of the
+whole stage from the ac bench's source, with its resistors noiseless.
+core_gain is the gain of rx_core alone, judged by signoff/rx_core.toml.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|---|
-| load_q_spread | greatest over least Q at most 2 | 1.18 | 1.11 | 4.57 (ss_hot), 1.79 (ss_cold) | pending, out of reach after three attempts |
-| load_q_spread_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run | not run there | 1.26 | met |
-| load_m2_headroom_ff_hot | M2 at least 0 mV above saturation at that crossing | not run there | not run there | -57 mV (schematic leaves) | pending |
+| load_q_spread | greatest over least Q at most 2 | 1.18 | 1.11 | 4.04 (ss_hot), 1.75 (ss_cold) | pending, out of reach after three attempts |
+| load_q_spread_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run | not run there | 1.18 | met |
+| load_m2_headroom_ff_hot | M2 at least 0 mV above saturation at that crossing | not run there | not run there | 16.5 mV (schematic leaves) | met |
 | test_step_pos | 45 to 55 mV | 50.49 mV | 50.49 mV | 50.42 to 50.60 mV | met |
 | test_step_neg | -55 to -45 mV | -50.49 mV | -50.49 mV | -50.42 to -50.60 mV | met |
-| core_gain | at least 6 dB, rx_core alone | not run | 9.51 dB | 8.37 dB (ff_cold) | met |
+| model_gain | model's gain at least 6 dB | 9.48 dB | 9.53 dB | 8.45 dB (ff_cold) | met |
+| noise_res_share | poly resistors' share of output noise at least 1 %, tt only | 18.7 % | 18.2 % | not run there | met |
+| input_noise (reported) | none, tt only, 200 kHz to 2 GHz | 193.4 uV | 193.5 uV | not run there | reported |
+| load_q_spread_with_tracking (reported) | none | schematic only | 1.16 (schematic) | 4.54 (ss_hot, schematic) | reported |
+| load_q_spread_without_tracking (reported) | none | schematic only | 1.11 (schematic) | 82.7 (ss_cold), none at ss_hot (schematic) | reported |
+| core_gain | at least 6 dB, rx_core alone | not run | 9.48 dB | 8.34 dB (ff_cold) | met |
+
+At tt the load is as flat without its tracking branch as with it. At the
+slow corners the branch keeps the load inductive across the swing, where the
+copy without it falls to a Q of 0.01 at one end (ss_cold) or turns
+capacitive (ss_hot).
+
+The records too long for CI run on the model, fitted at each corner from the
+extracted core. `make model-prbs15` writes doc/records/model_prbs15.rst, the
+PRBS7 and PRBS15 eyes through the channel, and `make model-swing` writes
+doc/records/model_swing.rst, gain compression and HD3 from 100 to 600 mVpp
+differential output. Each record names the run that made it.
 
 ### 2.1 Headroom
 
 The least margin of each device's |V_DS| over its V_DSAT across the nine
 steps and both loads is given in the following table, in mV, from the
-headroom bench on the schematic leaves (`signoff sim` of 2026-12-23). A
-negative margin means that the device is in triode there.
+headroom bench on the schematic leaves (`signoff sim` of 2026-12-23, after
+the resize, with a scratch row so that the bench runs at each corner's own
+temperature). A negative margin means that the device is in triode there.
 
 | Corner or crossing | M1 | M2 | J1 | MC | MI | Tail M3 | ai (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 158 | 457 | 284 | 362 | 21 | 113 | 1.300 to 1.311 |
-| ss_cold | -51 (triode) | 818 | 88 | 114 | -121 (triode) | 68 | 1.324 to 1.335 |
-| ss_hot | -170 (triode) | 582 | -22 (triode) | -94 (triode) | -298 (triode) | 48 | 1.328 to 1.351 |
-| ff_cold | 420 | 226 | 509 | 678 | 236 | 184 | 1.266 to 1.277 |
-| ff, 1.98 V, 100 C, low resistors | 345 | -57 (triode) | 485 | 565 | 80 | 163 | 1.269 to 1.291 |
-| ss, 1.62 V, 100 C, low resistors | -27 (triode) | 489 | 130 | 60 | -177 (triode) | 54 | 1.251 to 1.265 |
-| ff, 1.98 V, 0 C, high resistors | 305 | 294 | 419 | 605 | 124 | 178 | 1.351 to 1.361 |
-| ff, 1.62 V, 100 C, low resistors | -92 (triode) | 375 | -61 (triode) | -11 (triode) | -297 (triode) | 167 | 1.250 to 1.279 |
+| tt | 159 | 510 | 295 | 375 | 27 | 114 | 1.301 to 1.311 |
+| ss_cold | -47 (triode) | 855 | 111 | 134 | -114 (triode) | 68 | 1.326 to 1.335 |
+| ss_hot | -173 (triode) | 645 | -23 (triode) | -91 (triode) | -298 (triode) | 48 | 1.329 to 1.350 |
+| ff_cold | 421 | 278 | 518 | 687 | 241 | 184 | 1.266 to 1.277 |
+| ff, 1.98 V, 100 C, low resistors | 332 | 16 | 459 | 547 | 72 | 163 | 1.272 to 1.288 |
+| ss, 1.62 V, 100 C, low resistors | -24 (triode) | 546 | 148 | 78 | -170 (triode) | 54 | 1.253 to 1.264 |
+| ff, 1.98 V, 0 C, high resistors | 300 | 352 | 410 | 600 | 123 | 178 | 1.352 to 1.361 |
+| ff, 1.62 V, 100 C, low resistors | -105 (triode) | 463 | -108 (triode) | -39 (triode) | -301 (triode) | 167 | 1.248 to 1.279 |
 
 At 1.62 V ai sits near 1.33 V, so M1 and the injector MI run in triode at
-both slow corners, which is the cause of the Q spread at ss_hot. M2 leaves
-saturation only at the fast, hot, high-supply crossing. The load is to be
-redesigned for headroom at 1.62 V once the specification is built.
+both slow corners, which is the cause of the Q spread at ss_hot. M2 now
+stays in saturation at every corner and crossing.
 
 ### 2.2 Crossings
 
 The crossings of the corner ranges were run once outside CI with `make
-crossings` on 2026-12-23, on the extracted core, with the ac, loadq,
-headroom, test_step, cmfb, startup and selftest benches. The results are
-given in the following table.
+crossings` on 2026-12-23, on the extracted core after the resize, with the
+ac, loadq, headroom, test_step, cmfb, startup and selftest benches. The
+results are given in the following table.
 
 | Crossing | Gain | Bandwidth | cmfb_pm | startup | selftest | Step | Q spread |
 |---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 100 C, low resistors | 8.24 dB | 1845 MHz | 81.3 deg | 0.002 mV | 1 | 50.42 mV | 1.53 |
-| ff, 1.98 V, 0 C, high resistors | 9.55 dB | 1710 MHz | 78.2 deg | 4.44 mV | 1 | 50.62 mV | 1.07 |
-| ff, 1.62 V, 100 C, low resistors | 7.76 dB | 1724 MHz | 85.7 deg | 1.04 mV | 1 | 50.51 mV | 2.38 |
+| ss, 1.62 V, 100 C, low resistors | 8.20 dB | 1830 MHz | 83.0 deg | 0.36 mV | 1 | 50.42 mV | 1.48 |
+| ff, 1.98 V, 0 C, high resistors | 9.53 dB | 1577 MHz | 81.0 deg | 4.35 mV | 1 | 50.62 mV | 1.08 |
+| ff, 1.62 V, 100 C, low resistors | 7.84 dB | 1596 MHz | 89.9 deg | 2.19 mV | 1 | 50.51 mV | 2.67 |
 
 Every binding row holds at the three crossings, and the gain keeps more than
 1 dB of margin at the slow, hot, low-resistor crossing. The Q spread misses
-the project's own limit of 2 at the fast, hot, low-supply crossing.
+the project's own limit of 2 at the fast, hot, low-supply crossing, which
+is not a row.
 
 ## 3. Commands
 
@@ -144,12 +172,23 @@ make test    # pytest of the measurement code, then signoff run on each configur
 
 Both commands set up what they need on a fresh machine: a Python venv in
 build/venv with the packages of requirements.txt, the xschem netlists, the
-gate-level sequencer from Yosys, the PRBS7 stimulus, and the layout of
-rx_core with the schematic that LVS compares (build/layout/rx_core.gds and
-build/rx_core.spice). `make layout-png` redraws doc/rx_core_layout.png from
-the GDS, and `make crossings` runs the crossing corners. `.ci/run` calls
-`make test`, prints signoff/pending and every verdict line, and fails on
-SIGNOFF FAIL or ERROR.
+gate-level sequencer from Yosys, the PRBS7 stimulus, the layout of rx_core
+with the schematic that LVS compares (build/layout/rx_core.gds and
+build/rx_core.spice), and the Verilog-A model compiled by OpenVAF
+(build/model/rx_gain.osdi). `.ci/run` calls `make test`, prints
+signoff/pending and every verdict line, and fails on SIGNOFF FAIL or ERROR.
+
+The other targets are listed in the following table.
+
+| Target | Does |
+|---|---|
+| make crossings | the crossing corners of tb/crossings.toml, outside CI |
+| make model-prbs15 | fits the model at each corner, then writes doc/records/model_prbs15.rst |
+| make model-swing | fits the model at each corner, then writes doc/records/model_swing.rst |
+| make plots | redraws the datasheet's curves in doc/ from the last sign-off run |
+| make layout-png | redraws doc/rx_core_layout.png from the GDS |
+| make logic | the sequencer's Icarus bench and reset test |
+| make flow | the sequencer's OpenROAD flow, in build/flow |
 
 ## 4. Sign-off
 
@@ -161,15 +200,13 @@ design is not signed off.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/rx_gain.toml | models | every row of the specification, on the extracted core with the test path, bias and comparator from their schematics |
-| signoff/rx_core.toml | analog | rx_core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, and the row core_gain |
+| signoff/rx_gain.toml | models | every row of the specification, on the extracted core with the test path, bias and comparator from their schematics, and the four planted faults |
+| signoff/rx_core.toml | analog | rx_core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the row core_gain and the layout fault |
 
 The time each bench takes at tt on one thread, on the extracted core, each
 run alone with `signoff sim signoff/rx_gain.toml BENCH --corner tt --samples
 0` on 2026-12-23 and timed as a whole command, is given in the following
-table. The whole of `.ci/run` on a clean clone, with the venv, the netlists,
-the layout, pytest and `signoff run` on both configurations, took 3 min 52 s on
-2026-12-23, with the benches of each corner run in parallel by signoff.
+table. CI_TIME_SENTENCE
 
 | Bench | Analyses | Time |
 |---|---|---|
@@ -185,7 +222,15 @@ the layout, pytest and `signoff run` on both configurations, took 3 min 52 s on
 | loadq | nine operating points, each with two AC points | 3 s |
 | headroom | nine operating points, schematic leaves | 1 s |
 | test_step | 330 ns transient at 100 ps | 4 s |
+| noise | noise analysis, 200 kHz to 2 GHz | 3 s |
+| loadq_tracking | nine operating points for each of two cores, schematic leaves | 2 s |
+| model | block runs (AC, DC sweep, 41 ns transient), fit, model AC sweep | 12 s |
+| logic | Icarus bench and reset test | 1 s |
+| flow | OpenROAD flow, Verilog to routed layout, slow and fast corners | 58 s |
 | core_gain (signoff/rx_core.toml) | AC sweep, 100 kHz to 1 GHz | 2 s |
+
+The times of ac to test_step and of core_gain were taken before M2 and MB
+were resized, and those of noise to flow after it.
 
 ## 5. Layout of the repository
 
@@ -195,9 +240,10 @@ the layout, pytest and `signoff run` on both configurations, took 3 min 52 s on
 | spice/ | rx_core, rx_gain and the idle sequencer stand-in |
 | layout/ | Magic script of rx_core and the KLayout script of its picture |
 | rtl/ | rx_sequencer.sv |
-| flow/ | Yosys mapping and the gate-level SPICE writer |
-| tb/ | ngspice benches and their shared pieces |
+| flow/ | Yosys mapping, the gate-level SPICE writer, the OpenROAD configuration and flow script |
+| tb/ | ngspice benches and their shared pieces, the Icarus benches of the sequencer |
 | measure/ | Python measurement code run after the benches |
+| model/ | Verilog-A model, its fit, the model bench and the model's records |
 | signoff/ | configurations, locked limits copies, pending list |
 | tests/ | pytest cases, tests/cases, tests/faults |
-| doc/ | design review table, design failure notes, attempt records, layout picture |
+| doc/ | datasheet and its plots with their generator, design review table, design failure notes, records |
