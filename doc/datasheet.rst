@@ -154,7 +154,7 @@ input_noise, 200 kHz to 2 GHz  193.5 uV tt only                                 
 load_q_min                     1.96     0.18 (ss_hot) to 2.34 (ff_cold)                             extracted core
 load_q_max                     2.18     0.72 (ss_hot) to 2.79 (ff_cold)                             extracted core
 load_q_spread_with_tracking    1.16     2.02 (ss_cold), 4.54 (ss_hot), 1.18 (ff_cold)               schematic leaves
-load_q_spread_without_tracking 1.11     82.7 (ss_cold), none at ss_hot (Q negative), 1.08 (ff_cold) schematic leaves
+load_q_spread_without_tracking 1.08     16.8 (ss_cold), none at ss_hot (Q negative), 1.09 (ff_cold) schematic leaves
 ============================== ======== =========================================================== ================
 
 Input-referred noise is taken from ``.noise`` with the source resistors
@@ -185,7 +185,7 @@ the sign-off run of section 4.
    Load Q at 900 MHz across the output swing, with and without the tracking
    branch, at tt and ss_cold (schematic leaves, bench-only copy of rx_load
    without the branch). At tt the two are equally flat. At ss_cold the load
-   without the branch is barely inductive at one end of the swing.
+   without the branch falls to a Q of 0.06 at one end of the swing.
 
 .. figure:: cmfb_loop.png
 

@@ -165,6 +165,17 @@ ss, 1.62 V, 100 C with low resistors (signoff sim of the crossing, schematic).
 signoff treats so small a value as one that lacks its unit prefix and marked
 the row as not measured. The bench now lists cm_err_mv as printed as it is.
 
+2.6 Bench copy of rx_load left at the old sizes
+-----------------------------------------------
+
+The bench-only copy of rx_load without its tracking branch was made before
+M2 and MB were resized (note 1.9), so it kept M2 at 24 um and MB at 16 um,
+and the comparison set the resized load against the old one (Q spread
+without tracking 82.7 at ss_cold in the sign-off run of 2026-12-23). The copy
+now carries the resized M2 and MB, and its banner says that it must follow
+rx_load's sizes. The spread without tracking is 16.8 at ss_cold and 1.08 at
+tt (`signoff run` of the same day).
+
 3. Layout
 =========
 

@@ -108,12 +108,12 @@ core_gain is the gain of rx_core alone, judged by signoff/rx_core.toml.
 | noise_res_share | poly resistors' share of output noise at least 1 %, tt only | 18.7 % | 18.2 % | not run there | met |
 | input_noise (reported) | none, tt only, 200 kHz to 2 GHz | 193.4 uV | 193.5 uV | not run there | reported |
 | load_q_spread_with_tracking (reported) | none | schematic only | 1.16 (schematic) | 4.54 (ss_hot, schematic) | reported |
-| load_q_spread_without_tracking (reported) | none | schematic only | 1.11 (schematic) | 82.7 (ss_cold), none at ss_hot (schematic) | reported |
+| load_q_spread_without_tracking (reported) | none | schematic only | 1.08 (schematic) | 16.8 (ss_cold), none at ss_hot (schematic) | reported |
 | core_gain | at least 6 dB, rx_core alone | not run | 9.48 dB | 8.34 dB (ff_cold) | met |
 
 At tt the load is as flat without its tracking branch as with it. At the
 slow corners the branch keeps the load inductive across the swing, where the
-copy without it falls to a Q of 0.01 at one end (ss_cold) or turns
+copy without it falls to a Q of 0.06 at one end (ss_cold) or turns
 capacitive (ss_hot).
 
 The records too long for CI run on the model, fitted at each corner from the
