@@ -296,17 +296,22 @@ pins. The steps are the following.
 6. To run the test again, take test_start low for at least two clk cycles and
    raise it again. rst_n low at any time ends the test and clears test_pass.
 
-A pass shows that the bias tree delivers its currents, that the pair, both
-loads and the common-mode loop hold an operating point in which a 50 mV step
-of either sign reaches the output with the right sign and beyond the
-comparator's offset, and that the step ladder, the step gates, the
-comparator, the clock gate and the sequencer work. A stuck, inverted or
-step-blind output fails it.
+A pass shows that the pair, both loads and the common-mode loop hold an
+operating point in which a 50 mV step of either sign reaches the output with
+the right sign and beyond the comparator's offset, and that the step ladder,
+the step gates, the comparator, the clock gate and the sequencer work. A
+stuck, inverted or step-blind output fails it. A pass does not show that the
+bias tree delivers its currents: the test reads only the sign of the output,
+and runs on the extracted core with the bias far below its value still pass,
+with the gain well under the gain row. A self-test that reads the steps
+against a gain threshold is planned and not yet built.
 
 The self-test cannot see the following:
 
 - the pass gates' path from inp and inn, which is open during the test, and
   the input pins themselves;
+- a reduced bias, which leaves the gain below the gain row while the sign of
+  the output is still right;
 - the gain beyond its sign and a margin over the comparator's offset, the
   bandwidth, the peaking, the load Q and the eye, because the steps are read
   at DC after four cycles;

@@ -10,11 +10,11 @@ rx_gain design review
 ===========
 
 The plan was reviewed against the specification before design work began,
-and each finding was worked by hand on a concrete case.
-The table below lists every finding, its severity, the fix that the design
-carries and the bench or run that now covers it. A bench named here is run by
-``signoff run signoff/rx_gain.toml`` at every corner of the configuration
-unless the row says otherwise.
+and each finding was worked out as a calculation on a concrete case, with no
+circuit simulated. The table below lists every finding, its severity, the
+fix that the design carries and the bench or run that now covers it. A bench
+named here is run by ``signoff run signoff/rx_gain.toml`` at every corner of
+the configuration unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -274,3 +274,169 @@ was drawn.
        the specification is built, and its tracking currents are revisited
        then.
      - power at tt
+
+5. Review of the drawn core
+===========================
+
+The drawn core, the model, the logic and the datasheet were read as
+netlists, extraction, layout and waveforms. CI was run on a clean clone with
+an empty HOME (green in 3 min 35 s, SIGNOFF PASS for rx_core and SIGNOFF OPEN
+for rx_gain with load_q_spread pending), and held-out cases were run on the
+extracted core. The repairs below belong to the refit of the model, the
+second revision of the load and the self-test that proves gain (the
+architecture, sections 11, 14 and 15). The withdrawal of R-8 and the wording
+of R-10 are made now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-6
+     - design
+     - At 1.62 V ai sits at vcm_ref plus the drop across R_D, near 1.33 V.
+       M1 and the injector MI leave saturation at ss_cold (M1 -47 mV, MI
+       -114 mV), and M1, J1, MC and MI all leave it at ss_hot (MI -298 mV).
+       The load's Q drops to 0.18 at ss_hot, a spread of 4.04, so the load is
+       not constant-Q at the slow corners.
+     - A second revision of the load gives M1 and the injector headroom at
+       1.62 V, with headroom and Q rows of the project's own at every corner
+       (the architecture, section 14).
+     - load_headroom at the four corners and at ff, 1.98 V, 100 C;
+       load_q_spread; load_q_least; the binding rows at every corner. These
+       rows come with the load revision.
+   * - R-7
+     - margin
+     - The two binding rows with the least margin both sit at ss_hot and
+       follow from R-6: eye 44.7 % against 40 %, and bandwidth 1194 MHz
+       against 900 MHz.
+     - The load revision leaves no binding row worse at its worst corner than
+       these figures.
+     - the binding rows at every corner, with load_headroom, load_q_spread and
+       load_q_least. These rows come with the load revision.
+   * - R-8
+     - test coverage
+     - The self-test reads only the sign of the output. Held-out runs on the
+       extracted core with the bias far below its value still pass it, while
+       the stage's gain lies well under the gain row, and the datasheet said
+       that a pass shows that the bias tree delivers its currents.
+     - The claim is withdrawn from the datasheet, which now lists a reduced
+       bias among what the self-test cannot see. A self-test that reads each
+       step against a ratiometric gain threshold follows (the architecture,
+       section 15).
+     - The claim is withdrawn now. The test that proves gain (selftest at
+       every corner, selftest_yield and a planted low-gain fault) is planned
+       and not yet built.
+   * - R-9
+     - model
+     - The model's PRBS7 eye lies up to 6.9 points above the transistors'
+       (ff_cold; 6.1 at tt), because the pole pair is fitted only to three
+       times the bandwidth.
+     - The fit covers the band that shapes the eye, and a row of the
+       project's own holds the model's PRBS7 eye within 3 points of the
+       transistors' at every corner. The model bench simulates both.
+     - model_eye_err of the model bench at every corner
+   * - R-10
+     - wording
+     - The failure notes and this review named some runs and findings only by
+       the way they were made, not by what was run.
+     - Each place now says what was run: a copy of the netlist changed for
+       one run, a calculation, or a Magic run outside signoff.
+     - reading
+   * - R-11
+     - area
+     - rx_core is 97.0 by 83.4 um (8,094 um2), with wide empty strips beside
+       the loads and above the pair, while the coil CTLE that the project is
+       measured against spends 8,390 um2 on its spiral alone.
+     - rx_core is redrawn with the revised load and the strips closed, aiming
+       at 6,000 um2 or less (the architecture, section 14).
+     - the redrawn core's area, rx_core.area_um2, from signoff run
+
+6. Review of the second-load and self-test plan
+===============================================
+
+The plan for the second revision of the load, the self-test that proves gain
+and the drawn test path and bias (the architecture, sections 14 to 16) was
+read against the specification, the lock, the sign-off tool's documentation,
+the schematics and benches as built and the figures of the drawn core.
+Nothing was simulated. Every finding is fixed in the plan, and no requirement
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-17
+     - blocks rows
+     - Every lever of the load revision lowers ai at every supply, but M2 runs
+       from ai down to M1's gate (vdd - V_SG1) and keeps only +16.5 mV at ff,
+       1.98 V, 100 C. The shift that ss_hot needs (M1 +173 mV, MI +298 mV)
+       would put M2 150 to 280 mV into triode at 1.98 V, as the ideal bleed
+       did (-156 mV for a 65 mV shift), and load_headroom was to be judged at
+       the four corners alone.
+     - The load is designed for a window: vdd - ai above M1's saturation
+       voltage at 1.62 V and below V_SG1 - V_SDsat2 at 1.98 V. Every lever is
+       weighed at both ends of the supply, and load_headroom also runs at ff,
+       1.98 V, 100 C.
+     - load_headroom at the four corners and at ff, 1.98 V, 100 C;
+       load_q_spread; load_q_least; the binding rows at every corner. These
+       rows come with the load revision.
+   * - DR-18
+     - blocks rows
+     - With vcm_ref at 0.90 V the step of vcm_ref / 20 falls to 45.4 mV,
+       0.4 mV above the floor of test_step and 9 % under the specified 50 mV,
+       and V_T falls with it. The CMFB amplifier and the step amplifier have
+       standard-threshold NMOS inputs at vcm_ref, so their tails lose
+       headroom, and no row read them.
+     - Any move of vcm_ref re-ratios the ladder with it (vcm_ref / 18 at
+       0.90 V), and load_headroom takes in every device whose gate sits at
+       vcm_ref.
+     - test_step_pos and test_step_neg at every corner; load_headroom at the
+       four corners and at ff, 1.98 V, 100 C; load_q_spread; load_q_least;
+       the binding rows at every corner. The last four come with the load
+       revision.
+   * - DR-19
+     - blocks rows
+     - With G_T at 6 dB, V_T is 100.6 mV against the least good output step of
+       133.3 mV (ff_cold), a margin of 1.9 sigma of a 17 mV combined offset,
+       so about 5.5 % of good dies would fail. The rule of a fifth of the
+       margin covered the comparator alone, selftest_yield was to run at
+       ss_cold, where the gain is highest, and a fault at 40 % of the bias
+       (5.9 dB at tt) would pass.
+     - G_T follows from a margin of 3.5 sigma of the combined offset (the
+       stage, and the comparator with its reference pair) at the least good
+       gain, which puts it near 5 dB. selftest_yield runs at ff_cold, the
+       threshold rows hold 3 %, and the planted fault is picked by its
+       measured gain, 1.5 dB or more below G_T at one corner at least.
+     - selftest, selftest_yield, test_threshold_pos and test_threshold_neg,
+       and the planted low-gain fault. This cover belongs to the self-test
+       that proves gain, which is planned and not yet built.
+   * - DR-20
+     - blocks rows
+     - Four phases of four reads set test_pass after 32 test cycles, 850 ns
+       into the selftest bench, later than the locked row's read at 30 cycles
+       (755 ns) and the bench's stop at 760 ns, so selftest would read 0 at
+       every corner. The sequencer's counter has only 4 bits.
+     - test_pass is valid at a new stated count (40 cycles, for instance),
+       the counter is widened, and the benches, the logic bench and the
+       tester's procedure follow that count. The CI time is recorded again.
+     - selftest, logic_bench and the recorded CI time. This cover belongs to
+       the self-test that proves gain, which is planned and not yet built.
+   * - DR-21
+     - blocks CI
+     - load_q_min already stands in the locked limits as a stretch row, so a
+       second row of that name would clash. The three analog configurations
+       of the drawn test path and bias would include locked corner files that
+       the lock does not hold, as DR-16 found for rx_core.
+     - The new Q bar is named load_q_least, and the three locked corner files
+       join the lock before the drawing of the test path and bias starts.
+     - the row name load_q_least, and the lock check of each configuration

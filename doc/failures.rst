@@ -12,15 +12,15 @@ rx_gain design failures
 Each note gives what failed, why, and the fix. Every figure comes from ngspice
 45 in runs of 2026-12-23, on the schematic unless the note names the extracted
 layout, and never from the model. Figures of the loadq bench that were taken
-with a netlist changed by hand say so.
+on a copy of the netlist changed for one run say so.
 
 1.1 Negative load Q with alpha k = 3
 ------------------------------------
 
 With the injector three times the diode of its mirror (alpha k = 3), the real
 part of the impedance at ai was negative over the whole swing at tt (Q from
--1.2 to -2.6 in the loadq bench, with the injector widened to 48 um by hand), so
-the load was active. The lag of the
+-1.2 to -2.6 in the loadq bench, on a copy of the netlist with the injector
+widened to 48 um for that run), so the load was active. The lag of the
 sensing diode and the injector mirror turns part of the gyrator's
 transconductance into a negative conductance at 900 MHz, and at alpha k = 3
 that part exceeded M2's damping. alpha k was cut to 1, which gave Q from 5.8
@@ -47,7 +47,7 @@ removed.
 ------------------------------
 
 At ff_cold, with the lowest load current of the swing (250 uA), the load's Q
-was negative (-33 in the loadq bench, run by hand on the netlist of that time)
+was negative (-33 in one loadq run on the netlist before the change below)
 and peaked above 200 one step later. The
 tracking mirror lags most where its sensing diode carries least current, and
 the fast corner has the least damping from M2. The sensing copy of M1 was
@@ -78,8 +78,8 @@ Doubling M1 to lower its saturation voltage moved the load at ss_cold and
 ss_hot to a second operating point, with J1 in triode and the error amplifier
 at its upper rail, where the inductor vanishes. Doubling M2 for more headroom
 at 1.98 V and 100 C raised J1's current through the common-mode loop and made
-Q negative (near -1) at every corner. Both were loadq runs with the netlist
-changed by hand, and neither change was kept.
+Q negative (near -1) at every corner. Both were loadq runs on a copy of the
+netlist changed for that run, and neither change was kept.
 
 1.7 Ringing of the self-test step
 --------------------------------
@@ -108,7 +108,7 @@ At ff, 1.98 V, 100 C with low resistors, M2 left saturation from mid-swing on
 one side, 57 mV short (headroom bench on the schematic leaves). M2's gate sat
 on the MB diode near 0.6 V, so M2 ran at a large overdrive and its saturation
 voltage took most of the room between ai and M1's gate. Five sizes were tried
-on a copy of the project with the rx_load netlist changed by hand, each with
+on a copy of the project whose rx_load netlist was changed for each size, with
 the headroom bench at that crossing and ac, loadq, cmfb, startup and step at
 the four corners (`signoff sim --schematic`, 2026-12-23):
 
@@ -152,8 +152,8 @@ source now raises inp.
 ------------------------------
 
 The first Q spread figure divided the greatest Q by the least, which gives a
-ratio below 2 when Q is negative at every step (0.46 with alpha k = 3, a hand
-run with the injector widened). The
+ratio below 2 when Q is negative at every step (0.46 with alpha k = 3, a loadq
+run on a copy of the netlist with the injector widened). The
 loadq bench now prints no spread when the least Q is not positive, so the row
 fails.
 
@@ -192,5 +192,6 @@ script keeps the kit's l_delta.
 -------------------------------
 
 Magic's full rules flagged licon.7 on the first substrate tap stripes, which
-the run of signoff on the GDS did not report (Magic on build/layout/rx_core.mag
-by hand). The stripes were redrawn, and both now report no error.
+the run of signoff on the GDS did not report (a Magic run outside signoff,
+with the full rules, on build/layout/rx_core.mag). The stripes were redrawn,
+and both now report no error.
