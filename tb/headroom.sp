@@ -10,6 +10,7 @@
 .include $ROOT/build/xschem/rx_load.spice
 .include $ROOT/build/xschem/rx_cmfb.spice
 .include $ROOT/build/xschem/rx_bias.spice
+.include $ROOT/build/xschem/rx_testgate.spice
 
 Vdd      vdd     0  {vdd}
 Vref     vcm_ref 0  1.0
@@ -26,19 +27,24 @@ Vsrcn    srcn  0   dc 1.0
 Rsrcp    srcp  gp  50
 Rsrcn    srcn  gn  50
 
+* A second test gate held in test mode, for its step amplifier. Its steps
+* drive only their own gate capacitance, so the pair above is undisturbed.
+Xgate    vcm_ref vcm_ref stepp stepn vcm_ref vdd vdd ib_test vdd 0    rx_testgate
+Cstepp   stepp 0  200f
+Cstepn   stepn 0  200f
+
 .control
 define margin_mv(vds, vdsat) (abs(vds) - abs(vdsat)) * 1e3
 define least(a, b) (a + b - abs(a - b)) / 2
 define most(a, b) (a + b + abs(a - b)) / 2
 
-* Least margins and the range of ai are kept in variables, since each
-* operating point opens a new plot.
-set m1_least = 1e9
-set m2_least = 1e9
-set j1_least = 1e9
-set mc_least = 1e9
-set mi_least = 1e9
-set tail_least = 1e9
+* Every device that carries signal or sits with its gate at vcm_ref. Each
+* one's least margin over the swing is kept in a vector of the constants
+* plot, since each operating point opens a new plot.
+set names = ( loadp_m1 loadp_m2 loadp_j1 loadp_mb loadp_mc loadp_jr loadp_md loadp_mn loadp_mp loadp_mi loadp_jb loadp_mbd loadp_mbl loadn_m1 loadn_m2 loadn_j1 loadn_mb loadn_mc loadn_jr loadn_md loadn_mn loadn_mp loadn_mi loadn_jb loadn_mbd loadn_mbl pair_m1 pair_m2 pair_m3 cmfb_m1 cmfb_m2 cmfb_m3 cmfb_m4 cmfb_m5 step_m40 step_m46 step_m41 step_m42 )
+set paths = ( xloadp.xm1.msky130_fd_pr__pfet_01v8_hvt xloadp.xm2.msky130_fd_pr__pfet_01v8_lvt xloadp.xj1.msky130_fd_pr__nfet_01v8 xloadp.xmb.msky130_fd_pr__nfet_01v8_lvt xloadp.xmc.msky130_fd_pr__pfet_01v8_hvt xloadp.xjr.msky130_fd_pr__nfet_01v8_lvt xloadp.xmd.msky130_fd_pr__nfet_01v8 xloadp.xmn.msky130_fd_pr__nfet_01v8 xloadp.xmp.msky130_fd_pr__pfet_01v8 xloadp.xmi.msky130_fd_pr__pfet_01v8 xloadp.xjb.msky130_fd_pr__nfet_01v8_lvt xloadp.xmbd.msky130_fd_pr__pfet_01v8_lvt xloadp.xmbl.msky130_fd_pr__pfet_01v8_lvt xloadn.xm1.msky130_fd_pr__pfet_01v8_hvt xloadn.xm2.msky130_fd_pr__pfet_01v8_lvt xloadn.xj1.msky130_fd_pr__nfet_01v8 xloadn.xmb.msky130_fd_pr__nfet_01v8_lvt xloadn.xmc.msky130_fd_pr__pfet_01v8_hvt xloadn.xjr.msky130_fd_pr__nfet_01v8_lvt xloadn.xmd.msky130_fd_pr__nfet_01v8 xloadn.xmn.msky130_fd_pr__nfet_01v8 xloadn.xmp.msky130_fd_pr__pfet_01v8 xloadn.xmi.msky130_fd_pr__pfet_01v8 xloadn.xjb.msky130_fd_pr__nfet_01v8_lvt xloadn.xmbd.msky130_fd_pr__pfet_01v8_lvt xloadn.xmbl.msky130_fd_pr__pfet_01v8_lvt xpair.xm1.msky130_fd_pr__nfet_01v8_lvt xpair.xm2.msky130_fd_pr__nfet_01v8_lvt xpair.xm3.msky130_fd_pr__nfet_01v8 xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt xcmfb.xm3.msky130_fd_pr__pfet_01v8_lvt xcmfb.xm4.msky130_fd_pr__pfet_01v8_lvt xcmfb.xm5.msky130_fd_pr__nfet_01v8 xgate.xm40.msky130_fd_pr__nfet_01v8 xgate.xm46.msky130_fd_pr__nfet_01v8 xgate.xm41.msky130_fd_pr__nfet_01v8 xgate.xm42.msky130_fd_pr__nfet_01v8 )
+setplot const
+let margins = vector(38) * 0 + 1e9
 set ai_lowest = 1e9
 set ai_highest = -1e9
 
@@ -51,48 +57,52 @@ foreach input_mv -100 -75 -50 -25 0 25 50 75 100
   alter vsrcn dc = $&volts_n
   op
 
-  * Pair and tail, where xm2 drives outp and xm1 drives outn
-  let current_p = @m.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
-  let current_n = @m.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
-  let tail = margin_mv(@m.xpair.xm3.msky130_fd_pr__nfet_01v8[vds], @m.xpair.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-  echo "step $input_mv mV in: side currents $&current_p uA (outp), $&current_n uA (outn), tail margin $&tail mV"
-  let tail_least = least(tail, $tail_least)
-  set tail_least = "$&tail_least"
+  let index = 0
+  foreach path $paths
+    let margin = margin_mv(@m.{$path}[vds], @m.{$path}[vdsat])
+    let const.margins[index] = least(margin, const.margins[index])
+    let index = index + 1
+  end
 
-  * Each load
   foreach side p n
-    let m1 = margin_mv(@m.xload{$side}.xm1.msky130_fd_pr__pfet_01v8[vds], @m.xload{$side}.xm1.msky130_fd_pr__pfet_01v8[vdsat])
-    let m2 = margin_mv(@m.xload{$side}.xm2.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xload{$side}.xm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    let j1 = margin_mv(@m.xload{$side}.xj1.msky130_fd_pr__nfet_01v8[vds], @m.xload{$side}.xj1.msky130_fd_pr__nfet_01v8[vdsat])
-    let mc = margin_mv(@m.xload{$side}.xmc.msky130_fd_pr__pfet_01v8[vds], @m.xload{$side}.xmc.msky130_fd_pr__pfet_01v8[vdsat])
-    let mi = margin_mv(@m.xload{$side}.xmi.msky130_fd_pr__pfet_01v8_lvt[vds], @m.xload{$side}.xmi.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let ai = v(xload{$side}.ai)
-    echo "  load $side: ai $&ai V, margins M1 $&m1, M2 $&m2, J1 $&j1, MC $&mc, MI $&mi mV"
-
-    let m1_least = least(m1, $m1_least)
-    let m2_least = least(m2, $m2_least)
-    let j1_least = least(j1, $j1_least)
-    let mc_least = least(mc, $mc_least)
-    let mi_least = least(mi, $mi_least)
     let ai_lowest = least(ai, $ai_lowest)
     let ai_highest = most(ai, $ai_highest)
-    set m1_least = "$&m1_least"
-    set m2_least = "$&m2_least"
-    set j1_least = "$&j1_least"
-    set mc_least = "$&mc_least"
-    set mi_least = "$&mi_least"
     set ai_lowest = "$&ai_lowest"
     set ai_highest = "$&ai_highest"
   end
+  let current_p = @m.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+  let current_n = @m.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
+  echo "step $input_mv mV in: side currents $&current_p uA (outp), $&current_n uA (outn)"
 end
 
+* Each device's least margin, then the figures of the rows
+setplot const
+let index = 0
+let least_all = 1e9
+foreach name $names
+  let margin = margins[index]
+  echo "  $name $&margin mV"
+  let least_all = least(least_all, margin)
+  let index = index + 1
+end
+
+* Both sides of a load device, as one figure each
+let m1 = least(margins[0], margins[13])
+let m2 = least(margins[1], margins[14])
+let j1 = least(margins[2], margins[15])
+let mc = least(margins[4], margins[17])
+let mi = least(margins[9], margins[22])
+let tail = margins[28]
+
 echo "note: figures from the schematic leaves"
-echo "m1_margin_mv = $m1_least"
-echo "m2_margin_mv = $m2_least"
-echo "j1_margin_mv = $j1_least"
-echo "mc_margin_mv = $mc_least"
-echo "mi_margin_mv = $mi_least"
-echo "tail_margin_mv = $tail_least"
+echo "least_margin_mv = $&least_all"
+echo "m1_margin_mv = $&m1"
+echo "m2_margin_mv = $&m2"
+echo "j1_margin_mv = $&j1"
+echo "mc_margin_mv = $&mc"
+echo "mi_margin_mv = $&mi"
+echo "tail_margin_mv = $&tail"
 echo "ai_min_v = $ai_lowest"
 echo "ai_max_v = $ai_highest"
 .endc

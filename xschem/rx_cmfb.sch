@@ -36,13 +36,13 @@ C {lab_pin.sym} 1170 180 0 0 {name=l110 lab=sense}
 C {lab_pin.sym} 1190 150 0 0 {name=l111 lab=vss}
 T {second segment, same as RS1A} 1220 140 0 0 0.2 0.2 {}
 T {Error amplifier} 400 240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=M1 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l7 lab=x}
 C {lab_pin.sym} 380 500 0 0 {name=l8 lab=vcm_ref}
 C {lab_pin.sym} 420 530 0 0 {name=l9 lab=tail}
 C {lab_pin.sym} 420 500 0 0 {name=l10 lab=vss}
-T {NMOS input, inputs sit at 1.00 V} 450 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {NMOS input at 1.00 V, lvt and wide so the tail keeps saturation at 1.62 V and 100 C} 450 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=M2 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 0 {name=l11 lab=cm_amp}
 C {lab_pin.sym} 980 500 0 0 {name=l12 lab=sense}
 C {lab_pin.sym} 1020 530 0 0 {name=l13 lab=tail}
@@ -60,13 +60,13 @@ C {lab_pin.sym} 980 350 0 0 {name=l20 lab=x}
 C {lab_pin.sym} 1020 380 0 0 {name=l21 lab=cm_amp}
 C {lab_pin.sym} 1020 350 0 0 {name=l22 lab=vdd}
 T {mirror output} 1050 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 650 0 0 {name=M5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 650 0 0 {name=M5 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 620 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 980 650 0 0 {name=l24 lab=ib}
 C {lab_pin.sym} 1020 680 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 1020 650 0 0 {name=l26 lab=vss}
-T {tail, 50 uA} 1050 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 650 0 0 {name=M6 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail, 50 uA, wide for a low V_DSsat} 1050 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 650 0 0 {name=M6 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 620 0 0 {name=l27 lab=ib}
 C {lab_pin.sym} 380 650 0 0 {name=l28 lab=ib}
 C {lab_pin.sym} 420 680 0 0 {name=l29 lab=vss}

@@ -184,12 +184,12 @@ C {lab_pin.sym} 2200 1530 0 0 {name=l253 lab=vss}
 C {lab_pin.sym} 2180 1500 0 0 {name=l254 lab=vss}
 T {same as R1, in series} 2250 1490 0 0 0.2 0.2 {}
 T {Amplifier holding sense at vcm_ref} 4600 40 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 150 0 0 {name=M13 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 150 0 0 {name=M13 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 120 0 0 {name=l255 lab=ib}
 C {lab_pin.sym} 4580 150 0 0 {name=l256 lab=nd}
 C {lab_pin.sym} 4620 180 0 0 {name=l257 lab=vss}
 C {lab_pin.sym} 4620 150 0 0 {name=l258 lab=vss}
-T {ib diode, same size as the rx_bias reference} 4650 140 0 0 0.2 0.2 {}
+T {ib diode, twice the rx_bias reference, so the tails run at a low V_DSsat} 4650 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 300 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4620 270 0 0 {name=l259 lab=ib}
 C {lab_pin.sym} 4580 300 0 0 {name=l260 lab=en}
@@ -202,13 +202,13 @@ C {lab_pin.sym} 4580 450 0 0 {name=l264 lab=enb}
 C {lab_pin.sym} 4620 480 0 0 {name=l265 lab=vss}
 C {lab_pin.sym} 4620 450 0 0 {name=l266 lab=vss}
 T {holds the tails off, so ib rises to vdd and draws nothing} 4650 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 600 0 0 {name=M40 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 600 0 0 {name=M40 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 570 0 0 {name=l267 lab=tail_a}
 C {lab_pin.sym} 4580 600 0 0 {name=l268 lab=nd}
 C {lab_pin.sym} 4620 630 0 0 {name=l269 lab=vss}
 C {lab_pin.sym} 4620 600 0 0 {name=l270 lab=vss}
-T {tail of M41, half of M13} 4650 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 750 0 0 {name=M46 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail of M41, half of M13, wide for saturation at 1.62 V and 100 C} 4650 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 750 0 0 {name=M46 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4620 720 0 0 {name=l271 lab=tail_b}
 C {lab_pin.sym} 4580 750 0 0 {name=l272 lab=nd}
 C {lab_pin.sym} 4620 780 0 0 {name=l273 lab=vss}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 5220 570 0 0 {name=l313 lab=sink}
 C {lab_pin.sym} 5180 600 0 0 {name=l314 lab=sink}
 C {lab_pin.sym} 5220 630 0 0 {name=l315 lab=vss}
 C {lab_pin.sym} 5220 600 0 0 {name=l316 lab=vss}
-T {sink diode, same size as M13} 5250 590 0 0 0.2 0.2 {}
+T {sink diode, same size as the rx_bias reference} 5250 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 750 0 0 {name=M16 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5220 720 0 0 {name=l317 lab=lo}
 C {lab_pin.sym} 5180 750 0 0 {name=l318 lab=sink}
