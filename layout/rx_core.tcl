@@ -16,17 +16,20 @@ set size(pair.M4)   {W 4     L 0.5     nf 1}
 
 # rx_load
 set size(load.RD)   {W 2.85  L 4.635}
-set size(load.M1)   {W 36    L 0.35    nf 2}
-set size(load.M2)   {W 36    L 0.35    nf 2}
-set size(load.J1)   {W 30    L 1       nf 2}
+set size(load.M1)   {W 72    L 0.35    nf 4}
+set size(load.M2)   {W 64    L 0.35    nf 4}
+set size(load.J1)   {W 40    L 0.5     nf 2}
 set size(load.MB)   {W 8     L 1       nf 2}
 set size(load.MCAP) {W 20    L 5       nf 2}
-set size(load.MC)   {W 18    L 0.35    nf 2}
+set size(load.MC)   {W 36    L 0.35    nf 2}
 set size(load.JR)   {W 2     L 1       nf 1}
 set size(load.MD)   {W 2     L 0.15    nf 1}
 set size(load.MN)   {W 4     L 0.15    nf 1}
-set size(load.MP)   {W 16    L 0.35    nf 2}
-set size(load.MI)   {W 16    L 0.35    nf 2}
+set size(load.MP)   {W 32    L 0.15    nf 4}
+set size(load.MI)   {W 32    L 0.15    nf 4}
+set size(load.JB)   {W 4     L 1       nf 1}
+set size(load.MBD)  {W 4     L 1       nf 1}
+set size(load.MBL)  {W 8     L 1       nf 2}
 
 # rx_cmfb
 set size(cmfb.RS)   {W 0.35  L 20.515}
@@ -133,13 +136,13 @@ proc place {cell key x y {orient 0}} {
 
 # (x, y) is the centre of the diffusion. side = -1 mirrors the column
 # order, so mirrored blocks keep their nets.
-proc mos {key model size x y side topc botc} {
+proc mos {key model size x y side topc botc {viagate 100}} {
     global dev
     set nf     [dict get $size nf]
     set length [dict get $size L]
     set finger [expr {[dict get $size W] / double($nf)}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $finger l $length nf $nf \
-                  guard 0 topc $topc botc $botc]
+                  guard 0 topc $topc botc $botc viagate $viagate]
     set pmos  [string match *pfet* $model]
     set pitch [expr {ceil((max($length, 0.185) + 0.29) * 100.0 - 1e-6) / 100.0}]
     set gate  [expr {$pmos ? 0.32 : 0.275}]
@@ -167,6 +170,33 @@ proc edge {key which} {
     set d $dev($key)
     set half [expr {[dict get $d w] / 2.0}]
     return [expr {$which eq "top" ? [dict get $d y] + $half : [dict get $d y] - $half}]
+}
+
+proc alternating {size} {
+    return [expr {[dict get $size nf] > 1 && [dict get $size L] < 0.26}]
+}
+
+# Short multi-finger gates alternate their poly contacts between both sides,
+# and on the channel side m1 pads would short the columns. Such devices get
+# li-only contacts, joined by li bars on both sides and an li strap beside
+# the last column, and leave on m1 from the channel side of the strap.
+proc gate_li {key near ytarget} {
+    global dev
+    set d $dev($key)
+    set side [dict get $d side]
+    set offset [dict get $d gate]
+    set ynear [expr {[edge $key $near] + ($near eq "top" ? $offset : -$offset)}]
+    set yfar  [expr {[edge $key [expr {$near eq "top" ? "bottom" : "top"}]] \
+                     + ($near eq "top" ? -$offset : $offset)}]
+    set first [expr {([col $key 0] + [col $key 1]) / 2.0}]
+    set xc [expr {[col $key [dict get $d nf]] + $side * 0.5}]
+    foreach y [list $ynear $yfar] {
+        hwire li $y $first $xc 0.17
+    }
+    vwire li $xc $ynear $yfar 0.17
+    via mcon $xc $ynear
+    vwire m1 $xc $ynear $ytarget 0.26
+    return [list $xc $ynear]
 }
 
 # Gate bar over the poly contacts on one side, with a connector beside the
@@ -243,13 +273,14 @@ proc tier {tag side x0 ynt nmos pmos nlines plines joins reach} {
             set sz $size([expr {[string match load* $tag] ? "load" : $tag}].$name)
             set finger [expr {[dict get $sz W] / double([dict get $sz nf])}]
             set x [expr {$x0 + $side * $dx}]
+            set viagate [expr {[alternating $sz] ? 0 : 100}]
             if {$half eq "n"} {
-                mos $key $model $sz $x [expr {$ynt - $finger / 2.0}] $side 0 1
+                mos $key $model $sz $x [expr {$ynt - $finger / 2.0}] $side 0 1 $viagate
                 set near top
                 set far  bottom
                 set nbottom [expr {min($nbottom, $ynt - $finger - 0.85)}]
             } else {
-                mos $key $model $sz $x [expr {$ypb + $finger / 2.0}] $side 1 0
+                mos $key $model $sz $x [expr {$ypb + $finger / 2.0}] $side 1 0 $viagate
                 set near bottom
                 set far  top
                 set ptop [expr {max($ptop, $ypb + $finger + 0.85)}]
@@ -263,7 +294,11 @@ proc tier {tag side x0 ynt nmos pmos nlines plines joins reach} {
                 via via1 $xk $yl
                 lappend points($half,$net) $xk
             }
-            lassign [gate_bar $key $far $line($tag,$half,$gate)] xc ybar
+            if {$viagate} {
+                lassign [gate_bar $key $far $line($tag,$half,$gate)] xc ybar
+            } else {
+                lassign [gate_li $key $near $line($tag,$half,$gate)] xc ybar
+            }
             via via1 $xc $line($tag,$half,$gate)
             lappend points($half,$gate) $xc
             lappend bounds($half) [col $key 0] $xc
@@ -450,7 +485,7 @@ proc draw_pair {} {
 # --------------------------------------------------------------------------
 
 proc draw_load {tag side} {
-    global size line yvss
+    global size line yvss xout
     set x0 [expr {$side * 13.5}]
     set nmos {
         {J1   nfet_01v8      6.5  cm_ctl vss g1}
@@ -458,19 +493,26 @@ proc draw_load {tag side} {
         {JR   nfet_01v8_lvt  14.0 ib     vss s}
         {MD   nfet_01v8      16.5 s      vss s}
         {MN   nfet_01v8      18.5 s      vss p}
-        {MCAP nfet_01v8_lvt  25.5 ib     vss vss}
+        {JB   nfet_01v8_lvt  21.0 ib     vss bd}
+        {MCAP nfet_01v8_lvt  28.6 ib     vss vss}
     }
     set pmos {
-        {M1   pfet_01v8      6.0  g1  vdd ai}
-        {MC   pfet_01v8      9.0  g1  vdd s}
-        {M2   pfet_01v8_lvt  12.0 ib  ai  g1}
-        {MI   pfet_01v8_lvt  15.0 p   vdd ai}
-        {MP   pfet_01v8_lvt  18.0 p   vdd p}
+        {M1   pfet_01v8_hvt  6.0  g1  vdd ai}
+        {MC   pfet_01v8_hvt  10.2 g1  vdd s}
+        {M2   pfet_01v8_lvt  13.8 ib  ai  g1}
+        {MI   pfet_01v8      18.3 p   vdd ai}
+        {MP   pfet_01v8      21.9 p   vdd p}
+        {MBD  pfet_01v8_lvt  25.2 bd  vdd bd}
+        {MBL  pfet_01v8_lvt  28.8 bd  vdd out}
     }
+    set xreach [expr {$xout - abs($x0)}]
     tier $tag $side $x0 28.0 $nmos $pmos \
-        {vss cm_ctl ib s p g1} {ib s p g1 ai vdd} \
-        {g1 4.5  ib 13.0  s 16.0  p 19.5} \
-        {n vss 34.0  p vdd 34.0  n cm_ctl -0.5  p ai 1.0}
+        {vss cm_ctl ib s p g1 bd} {ib s p g1 ai vdd bd out} \
+        {g1 3.5  ib 11.6  s 16.5  p 20.0  bd 23.6} \
+        [list n vss 36.5  p vdd 36.5  n cm_ctl -0.5  p ai 1.0  p out $xreach]
+
+    # The bleed drain reaches the output riser on the out line
+    via via2 [expr {$side * $xout}] $line($tag,p,out)
 
     # R_D from ai up to the output
     set head [expr {[dict get $size(load.RD) L] / 2.0 + 1.08}]
@@ -483,7 +525,7 @@ proc draw_load {tag side} {
     set line($tag,out) $yout
 
     # Supplies to the rails
-    set xs [expr {$x0 + $side * 34.0}]
+    set xs [expr {$x0 + $side * 36.5}]
     via via2 $xs $line($tag,n,vss)
     vwire m3 $xs $line($tag,n,vss) $yvss 0.4
     via via3 $xs $yvss
@@ -620,8 +662,8 @@ proc build {outdir} {
     }
 
     # Rails
-    hwire m4 $yvss -48.0 48.0 1.0
-    hwire m4 58.0 -48.0 48.0 1.0
+    hwire m4 $yvss -50.5 50.5 1.0
+    hwire m4 58.0 -50.5 50.5 1.0
 
     # Ports
     label_port gp       m2 0.0  38.2
