@@ -245,8 +245,9 @@ proc resistor {key size nx x y {orient 0}} {
 # Each device is {name model dx gate source drain}. NMOS hang from ynt with
 # their gates below, PMOS stand above the channel with their gates on top,
 # so every column and gate reaches the channel on m1. Nets needed by both
-# rows get a line in each half, joined on m3.
-proc tier {tag side x0 ynt nmos pmos nlines plines joins reach} {
+# rows get a line in each half, joined on m3. fartap, if given, ends the
+# lower substrate tie at that dx so the space under short devices stays free.
+proc tier {tag side x0 ynt nmos pmos nlines plines joins reach {fartap ""}} {
     global size line
     set y [expr {$ynt + 1.3}]
     foreach net $nlines {
@@ -327,7 +328,11 @@ proc tier {tag side x0 ynt nmos pmos nlines plines joins reach} {
         set outer [expr {$side > 0 ? [lindex $xs end] + 0.5 : [lindex $xs 0] - 0.5}]
         set xj [expr {$inner + $side * 0.35}]
         foreach y [list $ytap $yfar] {
-            tap $kind $inner $outer $y 0
+            set xend $outer
+            if {$y == $nbottom && $fartap ne ""} {
+                set xend [expr {$x0 + $side * $fartap}]
+            }
+            tap $kind $inner $xend $y 0
             via mcon $xj $y
         }
         vwire m1 $xj $yfar $line($tag,$half,$supply) 0.26
@@ -509,7 +514,7 @@ proc draw_load {tag side} {
     tier $tag $side $x0 28.0 $nmos $pmos \
         {vss cm_ctl ib s p g1 bd} {ib s p g1 ai vdd bd out} \
         {g1 3.5  ib 11.6  s 16.5  p 20.0  bd 23.6} \
-        [list n vss 36.5  p vdd 36.5  n cm_ctl -0.5  p ai 1.0  p out $xreach]
+        [list n vss 33.5  p vdd 33.5  n cm_ctl -0.5  p ai 1.0  p out $xreach] 8.2
 
     # The bleed drain reaches the output riser on the out line
     via via2 [expr {$side * $xout}] $line($tag,p,out)
@@ -525,7 +530,7 @@ proc draw_load {tag side} {
     set line($tag,out) $yout
 
     # Supplies to the rails
-    set xs [expr {$x0 + $side * 36.5}]
+    set xs [expr {$x0 + $side * 33.5}]
     via via2 $xs $line($tag,n,vss)
     vwire m3 $xs $line($tag,n,vss) $yvss 0.4
     via via3 $xs $yvss
@@ -539,7 +544,7 @@ proc draw_load {tag side} {
 # --------------------------------------------------------------------------
 
 proc draw_cmfb {yrow1} {
-    global size line
+    global size line yvss
 
     # Sense resistors as four horizontal rows: RS2B, RS1A, RS2A, RS1B
     set pitch [expr {[dict get $size(cmfb.RS) W] + 0.48}]
@@ -571,11 +576,12 @@ proc draw_cmfb {yrow1} {
     via via1 -$outer $row(3)
     vwire m2 -$outer $row(3) $ysense 0.26
     stack $middle $row(0) 1 3
-    vwire m3 $middle $row(0) $ysense 0.3
     via via2 $middle $ysense
     hwire m2 $ysense -$outer $middle
 
-    # Error amplifier
+    # Error amplifier under the short NMOS of loadn, where the lower
+    # substrate tie of that row stops
+    set x0 32.2
     set nmos {
         {M6 nfet_01v8 -7.5 ib      vss  ib}
         {M5 nfet_01v8 -4.5 ib      vss  tail}
@@ -586,42 +592,47 @@ proc draw_cmfb {yrow1} {
         {M3 pfet_01v8_lvt -1.5 x vdd x}
         {M4 pfet_01v8_lvt  1.5 x vdd cm_amp}
     }
-    set ynt [expr {$ysense + 0.6 + 4.39 + 0.2}]
-    set ypb [tier cmfb 1 0.0 $ynt $nmos $pmos \
+    tier cmfb 1 $x0 [expr {$yvss + 4.85}] $nmos $pmos \
         {vss ib tail x cm_amp sense vcm_ref} {x cm_amp vdd} \
-        {x -5.5  cm_amp 5.0} \
-        {n vss -8.0  n vss 8.0  p vdd -9.0  p vdd 9.0  n sense 3.2  n vcm_ref -2.5
-         n ib -8.5  p cm_amp 0.0}]
+        {x -5.5  cm_amp 4.6} \
+        {n vss -8.0  p vdd 9.0  n sense 3.2  n vcm_ref -2.5  n ib -8.5  p cm_amp 0.0}
 
-    # sense up from the resistors
-    via via2 3.2 $ysense
-    vwire m3 3.2 $ysense $line(cmfb,n,sense) 0.3
-    via via2 3.2 $line(cmfb,n,sense)
+    # sense down beside the pair and across under loadn
+    set xsense [expr {$x0 + 3.2}]
+    set ycross 20.0
+    vwire m3 $middle $ysense $ycross 0.3
+    hwire m3 $ycross $middle $xsense 0.3
+    vwire m3 $xsense $ycross $line(cmfb,n,sense) 0.3
+    via via2 $xsense $line(cmfb,n,sense)
 
-    # Supplies: vss down to the pair's ring, vdd up to the rail
-    foreach x {-8.0 8.0} {
-        via via2 $x $line(cmfb,n,vss)
-        vwire m3 $x $line(cmfb,n,vss) 39.8 0.4
-        stack $x 39.8 1 3
-    }
-    foreach x {-9.0 9.0} {
-        via via2 $x $line(cmfb,p,vdd)
-        vwire m3 $x $line(cmfb,p,vdd) 58.0 0.4
-        via via3 $x 58.0
-    }
+    # Supplies: vss down to the rail, vdd up to the vdd line of loadn
+    set xs [expr {$x0 - 8.0}]
+    via via2 $xs $line(cmfb,n,vss)
+    vwire m3 $xs $line(cmfb,n,vss) $yvss 0.4
+    via via3 $xs $yvss
+    set xs [expr {$x0 + 9.0}]
+    via via2 $xs $line(cmfb,p,vdd)
+    vwire m3 $xs $line(cmfb,p,vdd) $line(loadn,p,vdd) 0.4
+    via via2 $xs $line(loadn,p,vdd)
 
-    # CC above: top plate cm_amp, bottom plate vss
+    # CC over the sense resistors, below the vdd rail: bottom plate vss from
+    # the pair's ring, top plate cm_amp on m4 over loadn. The cell is flipped
+    # so that its m4 column on the bottom plate faces loadp, away from the
+    # cm_amp wire.
     set capsize $size(cmfb.CC)
-    set ycc [expr {$ypb + 4.0 + 2.0 + [dict get $capsize L] / 2.0 + 2.0}]
+    set ycc [expr {56.8 - [dict get $capsize L] / 2.0}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
                   w [dict get $capsize W] l [dict get $capsize L]]
-    place $cell cmfb.CC 0.0 $ycc
+    place $cell cmfb.CC 0.0 $ycc h
     set ybottom [expr {$ycc - [dict get $capsize L] / 2.0}]
-    rect m4 -0.5 [expr {$ybottom - 2.6}] 0.5 [expr {$ybottom + 0.5}]
-    via via3 0.0 [expr {$ybottom - 2.3}]
-    vwire m3 0.0 [expr {$ybottom - 2.3}] $line(cmfb,p,cm_amp) 0.3
-    via via2 0.0 $line(cmfb,p,cm_amp)
-    vwire m3 8.0 $line(cmfb,n,vss) [expr {$ybottom + 0.5}] 0.4
+    foreach x {-8.0 8.0} {
+        stack $x 39.8 1 3
+        vwire m3 $x 39.8 [expr {$ybottom + 0.5}] 0.4
+    }
+    set xcm [expr {$x0 + 4.6}]
+    hwire m4 $ycc 7.0 $xcm 0.6
+    vwire m4 $xcm $ycc $line(cmfb,p,cm_amp) 0.6
+    stack $xcm $line(cmfb,p,cm_amp) 2 4
     return $ysense
 }
 
@@ -662,21 +673,21 @@ proc build {outdir} {
     }
 
     # Rails
-    hwire m4 $yvss -50.5 50.5 1.0
-    hwire m4 58.0 -50.5 50.5 1.0
+    hwire m4 $yvss -48.5 48.5 1.0
+    hwire m4 58.0 -48.5 48.5 1.0
 
     # Ports
     label_port gp       m2 0.0  38.2
     label_port gn       m2 0.0  39.0
     label_port outp     m3 -$xout 36.0
     label_port outn     m3 $xout  36.0
-    label_port vcm_ref  m2 -2.0 $line(cmfb,n,vcm_ref)
-    label_port cm_amp   m2 2.0  $line(cmfb,n,cm_amp)
+    label_port vcm_ref  m2 30.2 $line(cmfb,n,vcm_ref)
+    label_port cm_amp   m2 34.2 $line(cmfb,n,cm_amp)
     label_port cm_ctl   m2 0.0  40.6
     label_port ib_pair  m1 2.0  [expr {9.275 + $ydrop}]
     label_port ib_loadp m2 -33.5 $line(loadp,n,ib)
     label_port ib_loadn m2 33.5  $line(loadn,n,ib)
-    label_port ib_cmfb  m2 -7.5 $line(cmfb,n,ib)
+    label_port ib_cmfb  m2 24.7 $line(cmfb,n,ib)
     label_port vdd      m4 0.0  58.0
     label_port vss      m4 -20.0 $yvss
 
