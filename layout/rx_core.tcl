@@ -33,12 +33,12 @@ set size(load.MBL)  {W 8     L 1       nf 2}
 
 # rx_cmfb
 set size(cmfb.RS)   {W 0.35  L 20.515}
-set size(cmfb.M1)   {W 4     L 1       nf 1}
-set size(cmfb.M2)   {W 4     L 1       nf 1}
+set size(cmfb.M1)   {W 8     L 1       nf 2}
+set size(cmfb.M2)   {W 8     L 1       nf 2}
 set size(cmfb.M3)   {W 4     L 1       nf 1}
 set size(cmfb.M4)   {W 4     L 1       nf 1}
-set size(cmfb.M5)   {W 4     L 1       nf 1}
-set size(cmfb.M6)   {W 4     L 1       nf 1}
+set size(cmfb.M5)   {W 8     L 1       nf 2}
+set size(cmfb.M6)   {W 8     L 1       nf 2}
 set size(cmfb.CC)   {W 16    L 16}
 
 # Widths that the kit's res_high_po generators draw
@@ -583,10 +583,10 @@ proc draw_cmfb {yrow1} {
     # substrate tie of that row stops
     set x0 32.2
     set nmos {
-        {M6 nfet_01v8 -7.5 ib      vss  ib}
-        {M5 nfet_01v8 -4.5 ib      vss  tail}
-        {M1 nfet_01v8 -1.5 vcm_ref tail x}
-        {M2 nfet_01v8  1.5 sense   tail cm_amp}
+        {M6 nfet_01v8     -11.0 ib      vss  ib}
+        {M5 nfet_01v8     -6.5  ib      vss  tail}
+        {M1 nfet_01v8_lvt -2.0  vcm_ref tail x}
+        {M2 nfet_01v8_lvt  2.5  sense   tail cm_amp}
     }
     set pmos {
         {M3 pfet_01v8_lvt -1.5 x vdd x}
@@ -682,7 +682,7 @@ proc build {outdir} {
     label_port outp     m3 -$xout 36.0
     label_port outn     m3 $xout  36.0
     label_port vcm_ref  m2 30.2 $line(cmfb,n,vcm_ref)
-    label_port cm_amp   m2 34.2 $line(cmfb,n,cm_amp)
+    label_port cm_amp   m2 35.7 $line(cmfb,n,cm_amp)
     label_port cm_ctl   m2 0.0  40.6
     label_port ib_pair  m1 2.0  [expr {9.275 + $ydrop}]
     label_port ib_loadp m2 -33.5 $line(loadp,n,ib)

@@ -60,13 +60,13 @@ C {lab_pin.sym} 980 350 0 0 {name=l20 lab=x}
 C {lab_pin.sym} 1020 380 0 0 {name=l21 lab=cm_amp}
 C {lab_pin.sym} 1020 350 0 0 {name=l22 lab=vdd}
 T {mirror output} 1050 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 650 0 0 {name=M5 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 650 0 0 {name=M5 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 620 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 980 650 0 0 {name=l24 lab=ib}
 C {lab_pin.sym} 1020 680 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 1020 650 0 0 {name=l26 lab=vss}
 T {tail, 50 uA, wide for a low V_DSsat} 1050 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 650 0 0 {name=M6 L=1 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 650 0 0 {name=M6 L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 620 0 0 {name=l27 lab=ib}
 C {lab_pin.sym} 380 650 0 0 {name=l28 lab=ib}
 C {lab_pin.sym} 420 680 0 0 {name=l29 lab=vss}
