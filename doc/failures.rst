@@ -82,7 +82,7 @@ Q negative (near -1) at every corner. Both were loadq runs on a copy of the
 netlist changed for that run, and neither change was kept.
 
 1.7 Ringing of the self-test step
---------------------------------
+---------------------------------
 
 The first ratiometric step generator, an NMOS-input amplifier that holds
 vcm_ref across ten series res_high_po units, had only 15 to 29 degrees of
@@ -123,6 +123,52 @@ the four corners (`signoff sim --schematic`, 2026-12-23):
 The last is kept, in the schematic and the layout script. On the drawn core
 the row load_m2_headroom_ff_hot reads +16.5 mV, and the Q spread at ss_hot
 fell from 4.57 to 4.04 (`signoff run` of 2026-12-23).
+
+1.10 Load out of saturation at 1.62 V
+-------------------------------------
+
+In the first revision of the load, M1 and the injector MI ran in triode at
+both slow corners (M1 -173 mV and MI -298 mV at ss_hot) and M2 kept only
+16 mV at ff, 1.98 V, 100 C, so the tracking branch could not act and Q fell
+to 0.25 at ss_hot on the schematic (headroom and loadq decks). ai is fixed
+by vcm_ref and the R_D drop, so M1 and MI need room below vdd at 1.62 V while
+M2 needs room above M1's gate at 1.98 V, and the window between the two was
+about 80 mV (doc/load_window.rst). Five attempts were run on copies of the
+rx_load netlist (doc/records/load_revision.rst). The one kept has M1 and MC
+in pfet_01v8_hvt, which lifts V_SG1 for M2, M1 72 um, M2 64 um, J1 40/0.5 um,
+the injector mirror MI and MP in standard-Vt pfet_01v8 at L 0.15 um, and a
+50 uA bleed from vdd into each output. Every load device now stays in
+saturation at every corner and at the fast, hot, high-supply crossing, with
+margins of 8.8 mV at ss_hot (M1) and 20.2 mV at that crossing (M2), against
+an aim of 50 mV. On the extracted core the least Q at ss_cold is 0.31 and
+the spread 2.63, because the wiring of g1, ai and the mirror lowers Q at the
+low-current end of the swing (section 6 of the record), so load_q_least and
+load_q_spread stay open.
+
+1.11 CMFB and step-amplifier tails in triode
+--------------------------------------------
+
+The headroom deck, once it read every device whose gate sits at vcm_ref,
+showed the CMFB amplifier's tail 127 mV into triode at ss_hot and the step
+amplifier's tails 7 mV into triode (schematic leaves). Both have NMOS inputs
+at 1.00 V with a standard-Vt pair whose gate-source voltage left the tail
+under 0.2 V. The CMFB pair is now nfet_01v8_lvt 8 um and its tail and diode
+8 um, and the step amplifier's tails and their diode are twice as wide, with
+the same currents. The tails now keep 91 mV (CMFB) and 51 mV (step amplifier)
+at ss_hot, and the CMFB loop's phase margin is 63.8 deg or more on the
+extracted core (`signoff run` of 2026-12-23).
+
+1.12 Eye at ss_hot after the second load revision
+-------------------------------------------------
+
+The second load revision lowers the PRBS7 eye at ss_hot from 44.7 % to
+42.7 % of the DC swing on the extracted core (`signoff run` of 2026-12-23),
+and from 50.1 % to 48.0 % on the schematic. The row (40 %) is still met. The
+gyrator's inductance falls from about 26 to 22 nH, so the load peaks less
+against the channel's loss. More inductance (a larger capacitance at g1, or a
+smaller gyrator current) raises the eye by about 1.2 points for each 40 fF
+at g1 but lowers Q at ss_cold further (section 6 of the record), so it was
+not taken.
 
 2. Benches
 ==========
