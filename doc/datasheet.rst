@@ -264,12 +264,15 @@ read was right, and test_pass was high at 30 cycles.
 8. Layout
 =========
 
-rx_core is drawn by layout/rx_core.tcl in Magic, 97.0 by 83.4 um, and passes
-the kit's KLayout DRC, Magic's full rules and LVS (``signoff run
-signoff/rx_core.toml``). The pair is a common-centroid ABBA row with dummies,
-the degeneration resistors are interleaved in common centroid, the loads are
-mirrored about the axis, and outp and outn run as a symmetric pair (19.2 and
-19.7 fF of wiring). The sequencer is routed by the kit's OpenROAD flow on a
+rx_core is drawn by layout/rx_core.tcl in Magic, 98.0 by 59.8 um
+(5,860 um2), and passes the kit's KLayout DRC, Magic's full rules and LVS
+(``signoff run signoff/rx_core.toml`` of 2026-12-23). The pair is a
+common-centroid ABBA row with dummies, the degeneration resistors are
+interleaved in common centroid, the loads are mirrored about the axis, and
+outp and outn run as a symmetric pair (25.3 and 26.3 fF to the other nets in
+the extraction). The CMFB amplifier sits under the short NMOS devices of
+loadn and its compensation capacitor over the sense resistors, so the sense
+and cm_amp wires cross loadn only. The sequencer is routed by the kit's OpenROAD flow on a
 60 by 60 um die with 64 logic cells.
 
 .. figure:: rx_core_layout.png
