@@ -14,13 +14,17 @@ if __package__ in (None, ""):
 
 import numpy as np
 
-from measure import common
+from measure import common, eye
 from measure.common import InputError, NoValue
 from model import fit
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS_DECK = ROOT / "tb" / "model_blocks.sp"
+PATTERN_DECK = ROOT / "tb" / "model_pattern.sp"
 MODEL_DECK = ROOT / "tb" / "model_ac.sp"
+EYE_DECK = ROOT / "tb" / "eye.sp"
+MODEL_EYE_DECK = ROOT / "tb" / "model_eye.sp"
+CARD = "model_params.inc"
 OSDI = ROOT / "build" / "model" / "rx_gain.osdi"
 CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -137,15 +141,51 @@ def response_figures(frequency, response):
     return 20 * np.log10(abs(response[0])), fit.bandwidth(frequency, response) / 1e6
 
 
+def eye_figures(folder):
+    """Eye opening, DC swing, errors and channel loss of one eye run's files.
+
+    The run must give the eye bench's figures: a channel loss outside the eye
+    bench's tolerance or an eye that cannot be measured is no value.
+    """
+    folder = Path(folder)
+    ac = common.read_table(folder / eye.AC_FILE, "frequency", ["loss_db"])
+    tran = common.read_table(folder / eye.TRAN_FILE, "time", ["vout"])
+    loss = eye.channel_loss(ac.scale, ac.column("loss_db"))
+    if abs(loss - eye.LOSS_TARGET) > eye.LOSS_TOLERANCE:
+        raise NoValue(f"{folder.name}: channel loss {loss:.3f} dB at 1 GHz is outside "
+                      f"{eye.LOSS_TARGET} +/- {eye.LOSS_TOLERANCE} dB")
+    report = common.Report()
+    report.set("channel_loss_db", loss)
+    try:
+        eye.measure_eye(tran.scale, tran.column("vout"), report)
+    except NoValue as reason:
+        raise NoValue(f"{folder.name}: {reason}") from None
+    return report
+
+
+def eye_run(deck, folder, header, netlist, card=None):
+    """One PRBS7 eye through the channel, in a folder of its own."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if card is not None:
+        (folder / CARD).write_text(card)
+    simulate(compose(deck, header, netlist), folder, folder.name)
+    return eye_figures(folder)
+
+
 def bench(folder, header, netlist, corner):
     report = common.Report()
     if not OSDI.is_file():
         raise RunError(f"{OSDI} is missing, run make model")
 
     simulate(compose(BLOCKS_DECK, header, netlist), folder, "blocks")
+    (Path(folder) / "pattern_source.inc").write_text(
+        fit.pattern_source("python3 model/bench.py (fit pattern)"))
+    simulate(compose(PATTERN_DECK, header, netlist), folder, "pattern")
     blocks = fit.read_blocks(folder)
     parameters = fit.fit_corner(blocks)
-    (Path(folder) / "model_params.inc").write_text(fit.model_card(parameters, corner=corner))
+    card = fit.model_card(parameters, corner=corner)
+    (Path(folder) / CARD).write_text(card)
 
     simulate(compose(MODEL_DECK, header, netlist), folder, "model")
     table = common.read_table(Path(folder) / "model_response.txt", "frequency",
@@ -154,11 +194,24 @@ def bench(folder, header, netlist, corner):
         table.scale, table.column("gain_re") + 1j * table.column("gain_im"))
     stage_gain, stage_bw = response_figures(blocks["frequency"], blocks["gain"])
 
+    # PRBS7 eyes through the channel, the model's first as it is the shorter
+    model_eye = eye_run(MODEL_EYE_DECK, Path(folder) / "eye_model", header, netlist, card)
+    stage_eye = eye_run(EYE_DECK, Path(folder) / "eye_transistors", header, netlist)
+
     report.set("bw_err_pct", abs(model_bw - stage_bw) / stage_bw * 100)
     report.set("bw_mhz", model_bw)
     report.set("gain_db", model_gain)
     report.set("transistor_bw_mhz", stage_bw)
     report.set("transistor_gain_db", stage_gain)
+    report.set("eye_err_pts", abs(model_eye["eye_pct"] - stage_eye["eye_pct"]))
+    report.set("eye_pct", model_eye["eye_pct"])
+    report.set("transistor_eye_pct", stage_eye["eye_pct"])
+    report.set("eye_errors", model_eye["errors"])
+    report.set("transistor_eye_errors", stage_eye["errors"])
+    report.set("swing_mv", model_eye["swing_mv"])
+    report.set("transistor_swing_mv", stage_eye["swing_mv"])
+    report.set("channel_loss_db", model_eye["channel_loss_db"])
+    report.set("transistor_channel_loss_db", stage_eye["channel_loss_db"])
     report.set("a0", parameters["a0"])
     report.set("f_p_mhz", parameters["f_p"] / 1e6)
     report.set("q_p", parameters["q_p"])

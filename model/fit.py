@@ -11,21 +11,53 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
+from scipy.fft import irfft, next_fast_len, rfft, rfftfreq
 from scipy.optimize import least_squares
 
-from measure import common
+from measure import common, prbs
 from measure.common import InputError, NoValue
 
-AC_FILE   = "model_ac.txt"
-ZOUT_FILE = "model_zout.txt"
-DC_FILE   = "model_dc.txt"
-CM_FILE   = "model_cm.txt"
+AC_FILE      = "model_ac.txt"
+ZOUT_FILE    = "model_zout.txt"
+DC_FILE      = "model_dc.txt"
+CM_FILE      = "model_cm.txt"
+PATTERN_FILE = "model_pattern.txt"
 
-# Fit band, in bandwidths, the weight of the band above the -3 dB point, and
-# the weight of the -3 dB point itself, which the model is judged on
-BAND_SPAN       = 3.0
-STOPBAND_WEIGHT = 0.3
-CORNER_WEIGHT   = 20.0
+# The band that shapes the eye is fitted on the stage's own waveform for a
+# pattern at the eye's level and bit rate through the eye's channel: a hold,
+# then the first bits of PRBS9 (x^9 + x^5 + 1), which is not the PRBS7 that
+# the eye is judged on. At the eye's level the stage does not answer as in
+# small signal (at ss_cold a 200 mV step undershoots by 12 % against 2.5 %),
+# so a fit to the AC response alone, over any band, misses the eye there.
+PATTERN_ORDER = 9
+PATTERN_TAP   = 5
+PATTERN_BITS  = 100
+PATTERN_HOLD  = 3e-9
+PATTERN_END   = PATTERN_HOLD + PATTERN_BITS * prbs.UNIT_INTERVAL
+
+# The small-signal bandwidth, which the model is judged on, is held within
+# this share of the stage's own, and the residual past it has this weight
+BW_TOLERANCE = 0.07
+BW_WEIGHT    = 100.0
+
+# The model's waveform is taken by FFT on this step, with each end held this
+# long so that the wrap-around settles before the pattern
+WAVE_STEP = 20e-12
+WAVE_PAD  = 20e-9
+
+# Points of the dense grid that the model's bandwidth is read on
+DENSE_POINTS = 400
+
+# Starting points of the fit, (f_p / bw, Q_p, f_z / bw)
+STARTS = [(f_p, q_p, f_z) for f_p in (0.7, 1.0, 1.5) for q_p in (0.4, 0.7, 1.0)
+          for f_z in (0.7, 1.5, 4.0)]
+
+# Range of f_p / bw, Q_p and f_z / bw in the fit, as logarithms
+LOWEST  = np.log([0.05, 0.05, 0.05])
+HIGHEST = np.log([50.0, 20.0, 1000.0])
+
+# Least and greatest ratio of the stage's waveform to the model's
+SCALE_RANGE = (0.8, 1.25)
 
 # Input capacitance is read at this frequency, well inside the band
 C_IN_FREQUENCY = 100e6
@@ -74,55 +106,158 @@ def bandwidth(frequency, response):
 # Fits
 # --------------------------------------------------------------------------
 
-def fit_poles(frequency, response, a0, load_factor=None):
-    """w_p, Q_p and w_z of the model, from a measured complex response.
+def interpolate_response(at, frequency, values):
+    """A complex response at other frequencies, by log magnitude and phase
+    against log frequency, held at its ends (phase to zero toward DC)."""
+    at = np.asarray(at, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    clipped = np.log(np.clip(at, frequency[0], frequency[-1]))
+    magnitude = np.interp(clipped, np.log(frequency), np.log(np.abs(values)))
+    phase = np.interp(clipped, np.log(frequency), np.unwrap(np.angle(values)))
+    phase = np.where(at < frequency[0], phase * at / frequency[0], phase)
+    return np.exp(magnitude + 1j * phase)
 
-    The model's own response is pole_pair() divided by load_factor, the
-    ratio (1 + R_out Y_load) that its output resistance makes with the load.
-    The error is taken in dB and degrees up to BAND_SPAN bandwidths, with
-    the points above the -3 dB frequency weighted down and the -3 dB point
-    itself weighted up.
+
+def waveform_model(vin, step, frequency, load_factor, v_lim):
+    """The model's differential output to vin, sampled every step, as a
+    function of (a0, f_p, q_p, f_z): tanh limiting, then the pole pair and
+    zero divided by the load factor, as rx_gain.va and its load make it."""
+    vin = np.asarray(vin, dtype=float)
+    limited = v_lim * np.tanh(vin / v_lim)
+    pad = int(round(WAVE_PAD / step))
+    size = next_fast_len(vin.size + 2 * pad, real=True)
+    padded = np.concatenate((np.full(pad, limited[0]), limited,
+                             np.full(size - pad - vin.size, limited[-1])))
+    f = rfftfreq(size, step)
+    spectrum = rfft(padded)
+    load = interpolate_response(f, frequency, load_factor)
+
+    def model(a0, f_p, q_p, f_z):
+        response = pole_pair(f, a0, f_p, q_p, f_z) / load
+        return irfft(spectrum * response, size)[pad:pad + vin.size]
+
+    return model
+
+
+def resample_pattern(time, vin, vout):
+    """The pattern run on a uniform grid of WAVE_STEP, checked for its span
+    and for a drive at the eye's level."""
+    time, vin, vout = common.strictly_increasing(np.asarray(time, dtype=float),
+                                                 np.asarray(vin, dtype=float),
+                                                 np.asarray(vout, dtype=float))
+    common.check_span(time, 0.0, PATTERN_END, "the pattern")
+    grid = np.arange(0.0, time[-1] + WAVE_STEP / 2, WAVE_STEP)
+    grid = grid[grid <= time[-1]]
+    vin, vout = np.interp(grid, time, vin), np.interp(grid, time, vout)
+    swing = vin.max() - vin.min()
+    if not swing >= prbs.LEVEL:
+        raise NoValue(f"the pattern's input swings {swing * 1e3:.4g} mV, under "
+                      f"{prbs.LEVEL * 1e3:.4g} mV")
+    return grid, vin, vout
+
+
+def fit_poles(frequency, response, a0, v_lim, pattern, load_factor=None):
+    """w_p, Q_p and w_z of the model, from the stage's small-signal response
+    and its waveform for the pattern.
+
+    pattern is (time, vin, vout) of the stage at the eye's level, bit rate
+    and channel. The model's own waveform for the same vin, tanh limiting
+    then pole_pair() divided by load_factor (the ratio 1 + R_out Y_load that
+    its output resistance makes with the load), is fitted to vout from the
+    first bit on, with a free scale so that a small error of the static
+    limiting does not bend the poles. The model's small-signal -3 dB
+    frequency is held within BW_TOLERANCE of the stage's.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
     if load_factor is None:
         load_factor = np.ones_like(response)
+    load_factor = np.asarray(load_factor, dtype=complex)
     bw = bandwidth(frequency, response)
-    inside = frequency <= BAND_SPAN * bw
-    if np.count_nonzero(inside) < 8:
-        raise NoValue(f"only {np.count_nonzero(inside)} points up to {BAND_SPAN:g} bandwidths")
-    f = frequency[inside]
-    target = response[inside]
-    load = np.asarray(load_factor, dtype=complex)[inside]
-    weight = np.where(f <= bw, 1.0, STOPBAND_WEIGHT)
-    target_db = 20 * np.log10(np.abs(target))
-    target_deg = np.degrees(np.unwrap(np.angle(target)))
-    load_at_bw = np.interp(bw, f, load.real) + 1j * np.interp(bw, f, load.imag)
-    corner_db = 20 * np.log10(np.abs(response[0])) - 3
+
+    grid, vin, vout = resample_pattern(*pattern)
+    judged = grid >= PATTERN_HOLD
+    target = vout[judged]
+    size = np.sqrt(np.mean(target ** 2) * target.size)
+    if not size > 0:
+        raise NoValue("the pattern's output is flat")
+    model = waveform_model(vin, WAVE_STEP, frequency, load_factor, v_lim)
+
+    dense = np.geomspace(frequency[0], frequency[-1], DENSE_POINTS)
+    dense_load = interpolate_response(dense, frequency, load_factor)
+
+    def model_bandwidth(f_p, q_p, f_z):
+        try:
+            return bandwidth(dense, pole_pair(dense, a0, f_p, q_p, f_z) / dense_load)
+        except NoValue:
+            return dense[-1]
+
+    def unpack(p):
+        p = np.clip(p, LOWEST, HIGHEST)
+        return bw * np.exp(p[0]), np.exp(p[1]), bw * np.exp(p[2])
+
+    def scaled(p):
+        wave = model(a0, *unpack(p))[judged]
+        scale = np.dot(wave, target) / np.dot(wave, wave)
+        return wave, scale
 
     def residual(p):
-        f_p, q_p, f_z = bw * np.exp(p[0]), np.exp(p[1]), bw * np.exp(p[2])
-        model = pole_pair(f, a0, f_p, q_p, f_z) / load
-        error_db = 20 * np.log10(np.abs(model)) - target_db
-        error_deg = np.degrees(np.unwrap(np.angle(model))) - target_deg
-        at_bw = pole_pair(bw, a0, f_p, q_p, f_z) / load_at_bw
-        error_bw = CORNER_WEIGHT * (20 * np.log10(np.abs(at_bw)) - corner_db)
-        # 10 degrees of phase weigh as much as 1 dB of gain
-        return np.concatenate((weight * error_db, weight * error_deg / 10, [error_bw]))
+        wave, scale = scaled(p)
+        miss = abs(np.log(model_bandwidth(*unpack(p)) / bw)) - np.log(1 + BW_TOLERANCE)
+        return np.append((scale * wave - target) / size, BW_WEIGHT * max(miss, 0.0))
 
-    # Fixed starting points, so the fit does not depend on the run
+    # Fixed starting points, so the fit does not depend on the run. The
+    # parameters are held inside their range by unpack().
     best = None
-    for f_p in (0.7, 1.0, 1.5):
-        for q_p in (0.4, 0.7, 1.0):
-            for f_z in (0.7, 1.5, 4.0):
-                start = np.log([f_p, q_p, f_z])
-                result = least_squares(residual, start,
-                                       bounds=(np.log([0.05, 0.05, 0.05]),
-                                               np.log([50.0, 20.0, 1000.0])))
-                if best is None or result.cost < best.cost:
-                    best = result
-    f_p, q_p, f_z = bw * np.exp(best.x[0]), np.exp(best.x[1]), bw * np.exp(best.x[2])
+    for start in STARTS:
+        try:
+            result = least_squares(residual, np.log(start), method="lm")
+        except ValueError:
+            # residuals that are not finite at this start
+            continue
+        if np.isfinite(result.cost) and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise NoValue("the model's waveform is not finite from any starting point")
+    best.x = np.clip(best.x, LOWEST, HIGHEST)
+
+    _, scale = scaled(best.x)
+    if not SCALE_RANGE[0] <= scale <= SCALE_RANGE[1]:
+        raise NoValue(f"the pattern's output is {scale:.3g} times the model's")
+    f_p, q_p, f_z = unpack(best.x)
     return {"f_p": float(f_p), "q_p": float(q_p), "f_z": float(f_z)}
+
+
+def pattern_bits():
+    """The bits of the fit's pattern after its hold."""
+    return prbs.lfsr(PATTERN_ORDER, PATTERN_TAP)[:PATTERN_BITS]
+
+
+def pattern_points():
+    """Corner points (time, differential level) of the pattern's source: a
+    hold at +LEVEL, then its bits at the eye's level, bit rate and edges."""
+    bits = pattern_bits()
+    times = np.concatenate(([0.0], PATTERN_HOLD + np.arange(bits.size) * prbs.UNIT_INTERVAL))
+    levels = np.concatenate(([prbs.LEVEL], np.where(bits == 1, prbs.LEVEL, -prbs.LEVEL)))
+    return prbs.pwl_points(times, levels)
+
+
+def pattern_source(command, name="pattern_source.inc"):
+    """PWL sources srcp and srcn of the pattern run."""
+    points = pattern_points()
+    rule = "* " + "=" * 74
+    return "\n".join([
+        rule,
+        f"* {name}    PRBS{PATTERN_ORDER} pattern of the model fit, generated file",
+        rule,
+        f"* Generated by: {command}",
+        "",
+        prbs.pwl_source("Vsrcp", "srcp", points, prbs.VCM, +1),
+        "",
+        prbs.pwl_source("Vsrcn", "srcn", points, prbs.VCM, -1),
+        "",
+    ])
 
 
 def fit_limit(vin, vout, a0):
@@ -205,6 +340,7 @@ def read_blocks(folder):
     dc = common.read_table(folder / DC_FILE, "v-sweep", ["vin", "vout", "supply_ua"],
                            min_rows=5)
     cm = common.read_table(folder / CM_FILE, "time", ["vcm_out", "vcm_in"], min_rows=20)
+    pattern = common.read_table(folder / PATTERN_FILE, "time", ["vin", "vout"], min_rows=100)
     return {
         "frequency": ac.scale,
         "gain": ac.column("gain_re") + 1j * ac.column("gain_im"),
@@ -217,6 +353,9 @@ def read_blocks(folder):
         "cm_out": cm.column("vcm_out"),
         "cm_in": cm.column("vcm_in"),
         "supply_ua": float(np.interp(0.0, dc.scale, dc.column("supply_ua"))),
+        "pattern_time": pattern.scale,
+        "pattern_in": pattern.column("vin"),
+        "pattern_out": pattern.column("vout"),
     }
 
 
@@ -236,7 +375,9 @@ def fit_corner(blocks):
 
     # A0 holds the model's 1 MHz gain in the load to the stage's own
     a0 = float(abs(gain[0] * load_factor[0]))
-    poles = fit_poles(frequency, gain, a0, load_factor)
+    v_lim = fit_limit(blocks["dc_in"], blocks["dc_out"], a0)
+    pattern = (blocks["pattern_time"], blocks["pattern_in"], blocks["pattern_out"])
+    poles = fit_poles(frequency, gain, a0, v_lim, pattern, load_factor)
 
     y_in = np.interp(C_IN_FREQUENCY, frequency, blocks["y_in"].imag)
     c_in = float(y_in / (2 * np.pi * C_IN_FREQUENCY))
@@ -251,7 +392,7 @@ def fit_corner(blocks):
 
     return {
         "a0": a0,
-        "v_lim": fit_limit(blocks["dc_in"], blocks["dc_out"], a0),
+        "v_lim": v_lim,
         **poles,
         "f_cm": fit_cm_pole(blocks["cm_time"], blocks["cm_out"], blocks["cm_in"]),
         "c_in": c_in,

@@ -23,7 +23,7 @@ from model import bench
 ROOT = bench.ROOT
 PRBS_DECK = ROOT / "tb" / "model_prbs.sp"
 SWING_DECK = ROOT / "tb" / "model_swing.sp"
-EYE_DECK = ROOT / "tb" / "eye.sp"
+EYE_CHANNEL = ROOT / "tb" / "eye_channel.spice"
 
 CORNERS = {"tt": 1.80, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98}
 
@@ -38,9 +38,9 @@ SMALL_SWING = 10
 
 def channel_capacitance():
     """C_ch of the eye bench, so that both see the same channel."""
-    match = re.search(r"^\s*\.param\s+c_channel\s*=\s*(\S+)", EYE_DECK.read_text(), re.M)
+    match = re.search(r"^\s*\.param\s+c_channel\s*=\s*(\S+)", EYE_CHANNEL.read_text(), re.M)
     if not match:
-        raise bench.RunError(f"{EYE_DECK.name} sets no c_channel")
+        raise bench.RunError(f"{EYE_CHANNEL.name} sets no c_channel")
     return match.group(1)
 
 
@@ -193,8 +193,9 @@ def record_prbs(runs, values, command):
     ]
     if gaps:
         lines += [f"The model's PRBS7 eye lies {min(gaps):+.1f} to {max(gaps):+.1f} points from the",
-                  "transistors'. The model holds one pole pair and a zero fitted up to three",
-                  "bandwidths, and it does not follow the stage's response above that band.",
+                  "transistors', whose load here is the next stage's transistors and not a",
+                  "copy of the model. The model bench holds the difference in the same load",
+                  "to 3 points (row model_eye_err).",
                   ""]
     lines += ["Every eye is 40 % or more with no bit error.", ""] if not failures else \
         ["The following runs miss 40 % or show errors:", ""] + [f"- {f}" for f in failures] + [""]

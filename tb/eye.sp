@@ -9,19 +9,11 @@
 * Source and channel
 * ==========================================================================
 
-.include $ROOT/tb/channel.spice
-
 * PRBS7 PWL sources srcp and srcn, written by measure/prbs.py
 .include $ROOT/build/tb/eye_source.inc
 
-* C_ch for 6.0 dB at 1 GHz with the stage attached, set at tt
-.param c_channel = 1.566p
-
-* Zero in the transient, the AC drive for the loss measurement
-Vacp     srcp  chanp  dc 0 ac 0.5
-Vacn     srcn  chann  dc 0 ac 0.5 180
-Xchanp   chanp inp 0  channel cch={c_channel}
-Xchann   chann inn 0  channel cch={c_channel}
+* The channel, shared with the model bench
+.include $ROOT/tb/eye_channel.spice
 
 .control
 set wr_singlescale
