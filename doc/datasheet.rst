@@ -16,7 +16,9 @@ inductor. A bias-tracking branch holds the inductor's transconductance as the
 signal current swings, so the loads act as constant-Q inductors and the stage
 peaks like a shunt-peaked amplifier with no coil on the die. A common-mode
 loop holds the output common mode at vcm_ref, which is also the input common
-mode, so stages cascade at 1.62 V.
+mode, so stages cascade at 1.62 V. The inductor's common-source device is an
+hvt PMOS and a 50 uA bleed from vdd into each output carries part of the side
+current, so every load device stays in saturation from 1.62 to 1.98 V.
 
 A self-test path isolates the input, applies differential steps of +50 mV
 and -50 mV (vcm_ref / 20, set by a resistor ratio), and reads the sign of the
@@ -101,48 +103,70 @@ ff_cold   ff      1.98 V 0 C   low
 
 The rows of the specification and of the project are given in the following
 table. Every value comes from ``signoff run signoff/rx_gain.toml`` of
-2026-12-23, after M2 and MB of the load were resized (its spec/values.csv),
-except core_gain, which comes from ``signoff run signoff/rx_core.toml`` of
-the same day. "Extracted core" means that the benches simulated the Magic
-extraction of rx_core, with the test path, bias and comparator from their
-schematics. The worst value is the least favourable over the four corners.
+2026-12-23, on the redrawn core with the second revision of the load (its
+spec/values.csv), except core_gain, which comes from ``signoff run
+signoff/rx_core.toml`` of the same day. "Extracted core" means that the
+benches simulated the Magic extraction of rx_core, with the test path, bias
+and comparator from their schematics. The worst value is the least
+favourable over the four corners.
 
-======================= ================ ============ =========================== ======================== ======
-Row                     Limit            tt           Worst (corner)              Source                   Status
-======================= ================ ============ =========================== ======================== ======
-gain                    at least 6 dB    9.53 dB      8.45 dB (ff_cold)           extracted core           met
-bandwidth               at least 900 MHz 1994 MHz     1194 MHz (ss_hot)           extracted core           met
-eye                     at least 40 %    52.6 %       44.7 % (ss_hot)             extracted core           met
-function_tt             0 bit errors     0            tt only                     extracted core           met
-function                0 bit errors     0            0 (every corner)            extracted core           met
-cmfb_pm                 at least 50 deg  81.4 deg     79.9 deg (ss_cold)          extracted core           met
-settle                  at most 1000 ps  260 ps       436 ps (ss_hot)             extracted core           met
-startup                 at most 50 mV    2.55 mV      5.87 mV (ff_cold)           extracted core           met
-mismatch_yield          at least 0.95    ss_cold only 1.00 of 40 (ss_cold)        extracted core           met
-selftest                1                1            1 (every corner)            extracted core and logic met
-power                   at most 5.2 mW   4.69 mW      tt only                     extracted core           met
-model_bw                at most 10 %     0.43 %       0.74 % (ff_cold)            model and extracted core met
-model_gain              at least 6 dB    9.53 dB      8.45 dB (ff_cold)           model                    met
-logic_bench             0 failures       0            no corners                  RTL in Icarus            met
-logic_reset             0 unknowns       0            no corners                  RTL in Icarus            met
-flow_violations         0                0            slow and fast               routed sequencer         met
-flow_setup              at least 0 ns    5.94 ns      slow and fast               routed sequencer         met
-flow_hold               at least 0 ns    0.211 ns     slow and fast               routed sequencer         met
-offset_sigma (stretch)  at most 4 mV     2.79 mV      tt only, 40 samples         extracted core           met
-hd3 (stretch)           at most -35 dBc  -53.5 dBc    tt only                     extracted core           met
-load_q_spread           at most 2        1.11         4.04 (ss_hot)               extracted core           open
-load_q_spread_ff_hot    at most 2        ff_cold only 1.18 (ff, 1.98 V, 100 C)    extracted core           met
-load_m2_headroom_ff_hot at least 0 mV    ff_cold only 16.5 mV (ff, 1.98 V, 100 C) schematic leaves         met
-test_step_pos           45 to 55 mV      50.49 mV     50.60 mV (ss_hot)           extracted core           met
-test_step_neg           -55 to -45 mV    -50.49 mV    -50.60 mV (ss_hot)          extracted core           met
-noise_res_share         at least 1 %     18.2 %       tt only                     extracted core           met
-core_gain               at least 6 dB    9.48 dB      8.34 dB (ff_cold)           extracted core alone     met
-======================= ================ ============ =========================== ======================== ======
+========================= ================ ============ ============================ ======================== ======
+Row                       Limit            tt           Worst (corner)               Source                   Status
+========================= ================ ============ ============================ ======================== ======
+gain                      at least 6 dB    9.45 dB      8.38 dB (ff_cold)            extracted core           met
+bandwidth                 at least 900 MHz 1787 MHz     1227 MHz (ss_hot)            extracted core           met
+eye                       at least 40 %    52.2 %       42.7 % (ss_hot)              extracted core           met
+function_tt               0 bit errors     0            tt only                      extracted core           met
+function                  0 bit errors     0            0 (every corner)             extracted core           met
+cmfb_pm                   at least 50 deg  65.9 deg     63.8 deg (ff_cold)           extracted core           met
+settle                    at most 1000 ps  290 ps       606 ps (ss_cold)             extracted core           met
+startup                   at most 50 mV    2.78 mV      6.85 mV (ff_cold)            extracted core           met
+mismatch_yield            at least 0.95    ss_cold only 1.00 of 40 (ss_cold)         extracted core           met
+selftest                  1                1            1 (every corner)             extracted core and logic met
+power                     at most 5.2 mW   5.05 mW      tt only                      extracted core           met
+model_bw                  at most 10 %     7.36 %       7.37 % (ff_cold)             model and extracted core met
+model_gain                at least 6 dB    9.45 dB      8.38 dB (ff_cold)            model                    met
+model_eye_err             at most 3 points 0.94         1.00 (ff_cold)               model and extracted core met
+logic_bench               0 failures       0            no corners                   RTL in Icarus            met
+logic_reset               0 unknowns       0            no corners                   RTL in Icarus            met
+flow_violations           0                0            slow and fast                routed sequencer         met
+flow_setup                at least 0 ns    5.94 ns      slow and fast                routed sequencer         met
+flow_hold                 at least 0 ns    0.211 ns     slow and fast                routed sequencer         met
+offset_sigma (stretch)    at most 4 mV     3.12 mV      tt only, 40 samples          extracted core           met
+hd3 (stretch)             at most -35 dBc  -54.1 dBc    tt only                      extracted core           met
+load_headroom             at least 0 mV    74.7 mV      8.8 mV (ss_hot)              schematic leaves         met
+load_headroom_ff_hot      at least 0 mV    ff_cold only 20.2 mV (ff, 1.98 V, 100 C)  schematic leaves         met
+load_q_least              at least 1       1.23         0.31 (ss_cold)               extracted core           open
+load_q_spread             at most 2        1.24         2.63 (ss_cold)               extracted core           open
+load_q_spread_ff_hot      at most 2        ff_cold only 1.20 (ff, 1.98 V, 100 C)     extracted core           met
+load_m2_headroom_ff_hot   at least 0 mV    ff_cold only 20.2 mV (ff, 1.98 V, 100 C)  schematic leaves         met
+test_step_pos             45 to 55 mV      50.50 mV     50.62 mV (ss_hot)            extracted core           met
+test_step_neg             -55 to -45 mV    -50.50 mV    -50.62 mV (ss_hot)           extracted core           met
+noise_res_share           at least 1 %     18.3 %       tt only                      extracted core           met
+core_gain                 at least 6 dB    9.40 dB      8.27 dB (ff_cold)            extracted core alone     met
+========================= ================ ============ ============================ ======================== ======
 
-The load's Q spread stays open at ss_hot. At 1.62 V the inductor node sits
-near 1.33 V, so M1 and the injector of the tracking branch run in triode
-there. Three recorded attempts did not bring it under 2, and the binding
-rows hold at that corner.
+Every device of the loads, the tail and the amplifiers whose inputs sit at
+vcm_ref stays in saturation at every corner and at the fast, hot,
+high-supply crossing. The least margins by device are given in the
+following table, in mV, from the headroom bench of the same run.
+
+================================ ==== ==== ==== ==== ==== ======= ============
+Corner                           M1   M2   J1   MC   MI   Tail M3 Least of all
+================================ ==== ==== ==== ==== ==== ======= ============
+tt                               281  518  379  452  304  114     75
+ss_cold                          95   852  188  262  139  68      67
+ss_hot                           9    629  149  100  43   48      9
+ff_cold                          527  280  599  753  505  184     90
+ff, 1.98 V, 100 C, low resistors 448  20   575  610  399  163     20
+================================ ==== ==== ==== ==== ==== ======= ============
+
+The load's least Q and Q spread stay open at ss_cold. On the schematic the
+least Q is 1.01 and the spread 1.41 there, but the wiring of the extracted
+core at g1, ai and the injector mirror lowers Q at the low-current end of
+the swing to 0.31. The gyrator current that would raise it puts M1 into
+triode at ss_hot, and the attempts are recorded with the design failure
+notes. The binding rows hold at that corner.
 
 The rows that report a figure without a limit are given in the following
 table, from the same run.
@@ -150,15 +174,15 @@ table, from the same run.
 ============================== ======== =========================================================== ================
 Row                            tt       Other corners                                               Source
 ============================== ======== =========================================================== ================
-input_noise, 200 kHz to 2 GHz  193.5 uV tt only                                                     extracted core
-load_q_min                     1.96     0.18 (ss_hot) to 2.34 (ff_cold)                             extracted core
-load_q_max                     2.18     0.72 (ss_hot) to 2.79 (ff_cold)                             extracted core
-load_q_spread_with_tracking    1.16     2.02 (ss_cold), 4.54 (ss_hot), 1.18 (ff_cold)               schematic leaves
-load_q_spread_without_tracking 1.08     16.8 (ss_cold), none at ss_hot (Q negative), 1.09 (ff_cold) schematic leaves
+input_noise, 200 kHz to 2 GHz  191.9 uV tt only                                                     extracted core
+load_q_min                     1.23     0.31 (ss_cold) to 1.37 (ff_cold)                            extracted core
+load_q_max                     1.53     0.81 (ss_cold) to 1.59 (ff_cold)                            extracted core
+load_q_spread_with_tracking    1.14     1.45 (ss_cold), 1.13 (ss_hot), 1.10 (ff_cold)               schematic leaves
+load_q_spread_without_tracking 1.14     1.22 (ss_cold), 1.69 (ss_hot), 1.14 (ff_cold)               schematic leaves
 ============================== ======== =========================================================== ================
 
 Input-referred noise is taken from ``.noise`` with the source resistors
-noiseless, so it is the stage's own noise. The poly resistors give 18.2 % of
+noiseless, so it is the stage's own noise. The poly resistors give 18.3 % of
 the output noise power. At ff_cold the kit gives the fully-on nfet_03v3_nvt
 pass gates a negative noise density, so no noise figure is stated there. The
 comparator's noise is not stated, because ngspice has no periodic noise
@@ -185,7 +209,8 @@ the sign-off run of section 4.
    Load Q at 900 MHz across the output swing, with and without the tracking
    branch, at tt and ss_cold (schematic leaves, bench-only copy of rx_load
    without the branch). At tt the two are equally flat. At ss_cold the load
-   without the branch falls to a Q of 0.06 at one end of the swing.
+   with the branch spreads more (1.45 against 1.22), while at ss_hot the
+   branch keeps the spread at 1.13 against 1.69 without it.
 
 .. figure:: cmfb_loop.png
 
@@ -199,18 +224,22 @@ model/rx_gain.va is a Verilog-A model for OpenVAF with the pins inp, inn,
 outp, outn, vcm_ref, vdd and vss. It holds the input capacitance and
 resistance, tanh limiting, a pole pair with a zero, a common-mode pole that
 follows vcm_ref, the output resistance and the supply current. The model
-bench fits it at each corner from block runs on the extracted core and
-compares it with the transistors in the ac bench's own source and load. The
-fitted parameters are given in the following table, from the same run.
+bench fits it at each corner from block runs on the extracted core. A0 comes
+from the gain at 1 MHz, and the pole pair and zero from the stage's response
+to a PRBS9 pattern through the eye's channel at the eye's level, with the
+small-signal bandwidth held within 7 % of the stage's. The bench compares
+the model with the transistors in the ac bench's own source and load, and
+its PRBS7 eye with theirs through the channel. The fitted parameters are
+given in the following table, from the same run.
 
-======= ==== ========= ===== ========= ========== ========== ========= =========== ============== ===================
-Corner  A0   f_p (MHz) Q_p   f_z (MHz) V_lim (mV) f_cm (MHz) C_in (fF) R_out (ohm) Model bw (MHz) Transistor bw (MHz)
-======= ==== ========= ===== ========= ========== ========== ========= =========== ============== ===================
-tt      3.00 2087      0.542 1257      234        29.9       177       539         2003           1994
-ss_cold 3.40 1178      0.439 503       226        29.1       183       623         1589           1580
-ss_hot  3.09 1264      0.424 611       284        16.8       178       683         1197           1194
-ff_cold 2.65 2045      0.496 1047      236        37.2       171       422         2492           2474
-======= ==== ========= ===== ========= ========== ========== ========= =========== ============== ===================
+======= ==== ========= ===== ========= ========== ========== ========= =========== ============== =================== ========= ==============
+Corner  A0   f_p (MHz) Q_p   f_z (MHz) V_lim (mV) f_cm (MHz) C_in (fF) R_out (ohm) Model bw (MHz) Transistor bw (MHz) Model eye Transistor eye
+======= ==== ========= ===== ========= ========== ========== ========= =========== ============== =================== ========= ==============
+tt      2.97 2321      0.579 1684      233        58.4       176       534         1919           1787                53.2 %    52.2 %
+ss_cold 3.36 1036      0.576 544       431        53.6       182       617         1605           1497                63.4 %    63.2 %
+ss_hot  2.99 2967      0.585 3910      262        42.8       176       662         1169           1227                43.7 %    42.7 %
+ff_cold 2.62 2181      0.419 977       235        69.7       170       418         2379           2215                59.2 %    58.2 %
+======= ==== ========= ===== ========= ========== ========== ========= =========== ============== =================== ========= ==============
 
 The PRBS15 eyes and the swing sweeps run on the model (``make model-prbs15``
 and ``make model-swing``), and their results are kept in

@@ -39,46 +39,53 @@ drawn. rx_core is the part that is drawn and extracted.
 ## 2. Results
 
 rx_core (rx_pair, both rx_load and rx_cmfb) is drawn in Magic by
-layout/rx_core.tcl, and every bench simulates its capacitance-only
-extraction. rx_bias, rx_testgate, rx_strongarm and the gate-level sequencer
-are simulated from their schematics, as the specification allows for the
-test path. The layout is shown in doc/rx_core_layout.png.
+layout/rx_core.tcl, 98.0 by 59.8 um (5,860 um2), and every bench simulates
+its capacitance-only extraction. rx_bias, rx_testgate, rx_strongarm and the
+gate-level sequencer are simulated from their schematics, as the
+specification allows for the test path. The layout is shown in
+doc/rx_core_layout.png.
+
+The load is in its second revision (doc/failures.rst, note 1.10): M1 and its
+sensing copy are hvt devices, the injector mirror is short standard-Vt, and a
+50 uA bleed from vdd into each output keeps every load device in saturation
+from 1.62 to 1.98 V. The window that this rests on is worked out in
+doc/load_window.rst, and the attempts are in doc/records/load_revision.rst.
 
 Every row of the locked specification is listed in the following table. The
 extracted figures come from `signoff run signoff/rx_gain.toml` of 2026-12-23
-on the drawn core, after M2 and MB of the load were resized (doc/failures.rst,
-note 1.9), at tt (1.8 V, 27 C) and at the worst of ss_cold, ss_hot and
-ff_cold, with the mismatch rows from its fixed-seed samples. The schematic
-figures come from `signoff sim ... --corner tt --schematic --samples 0` of
-each bench on the same day, without wire loads. signoff's own values.csv
-marks every row of this configuration as schematic, because each bench also
-holds schematic blocks. The decks that it simulated include the Magic
-extraction of rx_core (their cells.spice). The model rows compare the
-Verilog-A model, fitted at each corner, with the extracted core.
+on the redrawn core with the second load, at tt (1.8 V, 27 C) and at the
+worst of ss_cold, ss_hot and ff_cold, with the mismatch rows from its
+fixed-seed samples. The schematic figures at tt come from `signoff sim
+signoff/rx_gain.toml BENCH --corner tt --samples 0 --schematic` of the same
+day. signoff's own values.csv marks every row of this configuration as
+schematic, because each bench also holds schematic blocks. The decks that it
+simulated include the Magic extraction of rx_core (their cells.spice). The
+model rows compare the Verilog-A model, fitted at each corner, with the
+extracted core.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst other corner | Status |
 |---|---|---|---|---|---|
-| gain | at least 6 dB | 9.48 dB | 9.53 dB | 8.45 dB (ff_cold) | met |
-| bandwidth | at least 900 MHz | 2459 MHz | 1994 MHz | 1194 MHz (ss_hot) | met |
-| eye | at least 40 % of the DC swing | 55.0 % | 52.6 % | 44.7 % (ss_hot) | met |
+| gain | at least 6 dB | 9.39 dB | 9.45 dB | 8.38 dB (ff_cold) | met |
+| bandwidth | at least 900 MHz | 2268 MHz | 1787 MHz | 1227 MHz (ss_hot) | met |
+| eye | at least 40 % of the DC swing | 55.5 % | 52.2 % | 42.7 % (ss_hot) | met |
 | function_tt | 0 bit errors, tt only | 0 | 0 | not run there | met |
 | function | 0 bit errors | 0 | 0 | 0 at every corner | met |
-| cmfb_pm | at least 50 deg | 82.9 deg | 81.4 deg | 79.9 deg (ss_cold) | met |
-| settle | at most 1000 ps | 205 ps | 260 ps | 436 ps (ss_hot) | met |
-| startup | at most 50 mV | 2.56 mV | 2.55 mV | 5.87 mV (ff_cold) | met |
+| cmfb_pm | at least 50 deg | 70.0 deg | 65.9 deg | 63.8 deg (ff_cold) | met |
+| settle | at most 1000 ps | 221 ps | 290 ps | 606 ps (ss_cold) | met |
+| startup | at most 50 mV | 2.76 mV | 2.78 mV | 6.85 mV (ff_cold) | met |
 | mismatch_yield | at least 0.95 of 40 samples, ss_cold only | not run | not run there | 1.00 (ss_cold) | met |
-| selftest | 1 | 1 | 1 | 1 at every corner | met |
-| power | at most 5.2 mW, tt only | 4.66 mW | 4.69 mW | not run there | met |
-| model_bw | at most 10 % | 0.10 % | 0.43 % | 0.74 % (ff_cold) | met |
+| selftest | 1 | not run | 1 | 1 at every corner | met |
+| power | at most 5.2 mW, tt only | 5.01 mW | 5.05 mW | not run there | met |
+| model_bw | at most 10 % | not run | 7.36 % | 7.37 % (ff_cold) | met |
 | logic_bench | 0 failures | RTL | 0 | no corners | met |
 | logic_reset | 0 unknown outputs | RTL | 0 | no corners | met |
 | flow_violations | 0 | routed | 0 | slow and fast in one run | met |
 | flow_setup | at least 0 ns | routed | 5.94 ns | slow and fast in one run | met |
 | flow_hold | at least 0 ns | routed | 0.211 ns | slow and fast in one run | met |
-| offset_sigma (stretch) | at most 4 mV, sigma of 40 samples | not run | 2.79 mV | not run there | met |
-| hd3 (stretch) | at most -35 dBc, tt only | -52.2 dBc | -53.5 dBc | not run there | met |
-| load_q_min (reported) | none | 2.41 | 1.96 | 0.18 (ss_hot) | reported |
-| load_q_max (reported) | none | 2.84 | 2.18 | 2.79 (ff_cold) | reported |
+| offset_sigma (stretch) | at most 4 mV, sigma of 40 samples | not run | 3.12 mV | not run there | met |
+| hd3 (stretch) | at most -35 dBc, tt only | not run | -54.1 dBc | not run there | met |
+| load_q_min (reported) | none | 1.76 | 1.23 | 0.31 (ss_cold) | reported |
+| load_q_max (reported) | none | 2.00 | 1.53 | 0.81 (ss_cold) to 1.59 (ff_cold) | reported |
 
 The logic rows come from the Icarus bench and reset test of the RTL, with
 the kit's cell models, and the flow rows from the kit's stock OpenROAD flow
@@ -86,82 +93,109 @@ at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a
 5 % derate, in the same sign-off run. The flow's worst setup slack is at the
 slow corner and its worst hold slack at the fast one.
 
+Against the first load revision on the same benches (extracted core), the
+bandwidth at ss_hot rose from 1194 to 1227 MHz, the gain at the slow, hot,
+low-resistor crossing is 8.06 dB (at least 7 dB is asked), and power rose from
+4.69 to 5.05 mW (the aim of 4.5 mW is not met). The eye at ss_hot fell from
+44.7 % to 42.7 % and the settling at ss_cold rose from 436 to 606 ps, both
+still inside their rows (doc/failures.rst, note 1.12).
+
 The project adds rows of its own, listed in the following table from the
 same runs. loadq drives both loads of rx_core through its own pair, with the
 common-mode loop closed, in nine input steps from -100 to +100 mV
 differential, and takes Q at 900 MHz from an AC test current at each output.
-headroom reads the margins of the schematic leaves at the same steps.
+headroom reads the margin of every load device, the tail, the CMFB
+amplifier and the step amplifier on the schematic leaves at the same steps.
 loadq_tracking does the same on the schematic leaves, once with rx_load and
 once with a bench-only copy without the tracking branch. test_step drives
 the pair's input from rx_testgate in test mode. noise is `.noise` of the
 whole stage from the ac bench's source, with its resistors noiseless.
-core_gain is the gain of rx_core alone, judged by signoff/rx_core.toml.
+model_eye_err compares the PRBS7 eye of the fitted model with the
+transistors' own eye in the model bench. core_gain is the gain of rx_core
+alone, judged by signoff/rx_core.toml.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|---|
-| load_q_spread | greatest over least Q at most 2 | 1.18 | 1.11 | 4.04 (ss_hot), 1.75 (ss_cold) | pending, out of reach after three attempts |
-| load_q_spread_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run | not run there | 1.18 | met |
-| load_m2_headroom_ff_hot | M2 at least 0 mV above saturation at that crossing | not run there | not run there | 16.5 mV (schematic leaves) | met |
-| test_step_pos | 45 to 55 mV | 50.49 mV | 50.49 mV | 50.42 to 50.60 mV | met |
-| test_step_neg | -55 to -45 mV | -50.49 mV | -50.49 mV | -50.42 to -50.60 mV | met |
-| model_gain | model's gain at least 6 dB | 9.48 dB | 9.53 dB | 8.45 dB (ff_cold) | met |
-| noise_res_share | poly resistors' share of output noise at least 1 %, tt only | 18.7 % | 18.2 % | not run there | met |
-| input_noise (reported) | none, tt only, 200 kHz to 2 GHz | 193.4 uV | 193.5 uV | not run there | reported |
-| load_q_spread_with_tracking (reported) | none | schematic only | 1.16 (schematic) | 4.54 (ss_hot, schematic) | reported |
-| load_q_spread_without_tracking (reported) | none | schematic only | 1.08 (schematic) | 16.8 (ss_cold), none at ss_hot (schematic) | reported |
-| core_gain | at least 6 dB, rx_core alone | not run | 9.48 dB | 8.34 dB (ff_cold) | met |
+| load_headroom | least margin at least 0 mV | 74.7 mV | schematic leaves | 8.8 mV (ss_hot, M1) | met |
+| load_headroom_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run there | schematic leaves | 20.2 mV (M2) | met |
+| load_q_least | least Q at least 1 | 1.76 | 1.23 | 0.31 (ss_cold) | pending, out of reach after the recorded attempts |
+| load_q_spread | greatest over least Q at most 2 | 1.14 | 1.24 | 2.63 (ss_cold) | pending, out of reach after the recorded attempts |
+| load_q_spread_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run | not run there | 1.20 | met |
+| load_m2_headroom_ff_hot | M2 at least 0 mV above saturation at that crossing | not run there | schematic leaves | 20.2 mV | met |
+| test_step_pos | 45 to 55 mV | 50.50 mV | 50.50 mV | 50.42 to 50.62 mV | met |
+| test_step_neg | -55 to -45 mV | -50.50 mV | -50.50 mV | -50.42 to -50.62 mV | met |
+| model_gain | model's gain at least 6 dB | not run | 9.45 dB | 8.38 dB (ff_cold) | met |
+| model_eye_err | model's eye within 3 points of the transistors' | not run | 0.94 | 1.00 (ff_cold) | met |
+| noise_res_share | poly resistors' share of output noise at least 1 %, tt only | not run | 18.3 % | not run there | met |
+| input_noise (reported) | none, tt only, 200 kHz to 2 GHz | not run | 191.9 uV | not run there | reported |
+| load_q_spread_with_tracking (reported) | none | schematic only | 1.14 (schematic) | 1.45 (ss_cold, schematic) | reported |
+| load_q_spread_without_tracking (reported) | none | schematic only | 1.14 (schematic) | 1.69 (ss_hot, schematic) | reported |
+| core_gain | at least 6 dB, rx_core alone | not run | 9.40 dB | 8.27 dB (ff_cold) | met |
 
-At tt the load is as flat without its tracking branch as with it. At the
-slow corners the branch keeps the load inductive across the swing, where the
-copy without it falls to a Q of 0.06 at one end (ss_cold) or turns
-capacitive (ss_hot).
+On the schematic the load's least Q is 1.01 or more and its spread 1.41 or
+less at every corner. The extraction adds 33 to 38 fF of wiring at g1 and ai
+and 16 fF at the injector mirror, which lowers Q at ss_cold to between 0.31
+and 0.81 over the swing. The gyrator current that would raise it there puts
+M1 into triode at ss_hot (doc/records/load_revision.rst, section 6). At
+ss_hot the tracking branch keeps the spread at 1.13 where the copy without
+it reaches 1.69, while at ss_cold the copy without it is the flatter of the
+two (1.22 against 1.45, schematic).
 
-The records too long for CI run on the model, fitted at each corner from the
-extracted core. `make model-prbs15` writes doc/records/model_prbs15.rst, the
-PRBS7 and PRBS15 eyes through the channel, and `make model-swing` writes
-doc/records/model_swing.rst, gain compression and HD3 from 100 to 600 mVpp
-differential output. Each record names the run that made it.
+The model bench now fits the pole pair to the stage's response to a PRBS9
+pattern through the eye's channel, at the eye's level, with the small-signal
+bandwidth held within 7 %, so model_bw reads 4.7 to 7.4 % and the model's
+PRBS7 eye lies within 1.0 point of the transistors' at every corner (53.2,
+63.4, 43.7 and 59.2 % against 52.2, 63.2, 42.7 and 58.2 % at tt, ss_cold,
+ss_hot and ff_cold). The records too long for CI run on the model, fitted at
+each corner from the extracted core. `make model-prbs15` writes
+doc/records/model_prbs15.rst, the PRBS7 and PRBS15 eyes through the channel,
+and `make model-swing` writes doc/records/model_swing.rst, gain compression
+and HD3 from 100 to 600 mVpp differential output. Each record names the run
+that made it.
 
 ### 2.1 Headroom
 
 The least margin of each device's |V_DS| over its V_DSAT across the nine
 steps and both loads is given in the following table, in mV, from the
-headroom bench on the schematic leaves (`signoff sim` of 2026-12-23, after
-the resize, with a scratch row so that the bench runs at each corner's own
-temperature). A negative margin means that the device is in triode there.
+headroom bench on the schematic leaves (`signoff run` of 2026-12-23 at the
+four corners and at ff, 1.98 V, 100 C, and `make crossings` of the same day
+at the other crossings). The last column but one is the least over every
+device that the bench reads, including the bleed, the mirrors, the CMFB
+amplifier and the step amplifier.
 
-| Corner or crossing | M1 | M2 | J1 | MC | MI | Tail M3 | ai (V) |
-|---|---|---|---|---|---|---|---|
-| tt | 159 | 510 | 295 | 375 | 27 | 114 | 1.301 to 1.311 |
-| ss_cold | -47 (triode) | 855 | 111 | 134 | -114 (triode) | 68 | 1.326 to 1.335 |
-| ss_hot | -173 (triode) | 645 | -23 (triode) | -91 (triode) | -298 (triode) | 48 | 1.329 to 1.350 |
-| ff_cold | 421 | 278 | 518 | 687 | 241 | 184 | 1.266 to 1.277 |
-| ff, 1.98 V, 100 C, low resistors | 332 | 16 | 459 | 547 | 72 | 163 | 1.272 to 1.288 |
-| ss, 1.62 V, 100 C, low resistors | -24 (triode) | 546 | 148 | 78 | -170 (triode) | 54 | 1.253 to 1.264 |
-| ff, 1.98 V, 0 C, high resistors | 300 | 352 | 410 | 600 | 123 | 178 | 1.352 to 1.361 |
-| ff, 1.62 V, 100 C, low resistors | -105 (triode) | 463 | -108 (triode) | -39 (triode) | -301 (triode) | 167 | 1.248 to 1.279 |
+| Corner or crossing | M1 | M2 | J1 | MC | MI | Tail M3 | Least of all | ai (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 281 | 518 | 379 | 452 | 304 | 114 | 75 | 1.268 to 1.275 |
+| ss_cold | 95 | 852 | 188 | 262 | 139 | 68 | 67 | 1.291 to 1.298 |
+| ss_hot | 9 | 629 | 149 | 100 | 43 | 48 | 9 | 1.297 to 1.305 |
+| ff_cold | 527 | 280 | 599 | 753 | 505 | 184 | 90 | 1.237 to 1.245 |
+| ff, 1.98 V, 100 C, low resistors | 448 | 20 | 575 | 610 | 399 | 163 | 20 | 1.241 to 1.253 |
+| ss, 1.62 V, 100 C, low resistors | 114 | 564 | 237 | 207 | 135 | 54 | 49 | 1.225 to 1.233 |
+| ff, 1.98 V, 0 C, high resistors | 418 | 351 | 516 | 646 | 416 | 178 | 91 | 1.313 to 1.319 |
+| ff, 1.62 V, 100 C, low resistors | 19 | 434 | 66 | 13 | 70 | 167 | 13 | 1.229 to 1.240 |
 
-At 1.62 V ai sits near 1.33 V, so M1 and the injector MI run in triode at
-both slow corners, which is the cause of the Q spread at ss_hot. M2 now
-stays in saturation at every corner and crossing.
+Every device stays in saturation at every corner and crossing. The margins
+are thinnest where the window of doc/load_window.rst closes: M1 at ss_hot and
+at the fast, hot, low-supply crossing, and M2 at the fast, hot, high-supply
+crossing. They fall short of the aim of 50 mV there.
 
 ### 2.2 Crossings
 
 The crossings of the corner ranges were run once outside CI with `make
-crossings` on 2026-12-23, on the extracted core after the resize, with the
-ac, loadq, headroom, test_step, cmfb, startup and selftest benches. The
+crossings` on 2026-12-23, on the extracted core with the second load, with
+the ac, loadq, headroom, test_step, cmfb, startup and selftest benches. The
 results are given in the following table.
 
-| Crossing | Gain | Bandwidth | cmfb_pm | startup | selftest | Step | Q spread |
-|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 100 C, low resistors | 8.20 dB | 1830 MHz | 83.0 deg | 0.36 mV | 1 | 50.42 mV | 1.48 |
-| ff, 1.98 V, 0 C, high resistors | 9.53 dB | 1577 MHz | 81.0 deg | 4.35 mV | 1 | 50.62 mV | 1.08 |
-| ff, 1.62 V, 100 C, low resistors | 7.84 dB | 1596 MHz | 89.9 deg | 2.19 mV | 1 | 50.51 mV | 2.67 |
+| Crossing | Gain | Bandwidth | cmfb_pm | startup | selftest | Step | Q least | Q spread |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 100 C, low resistors | 8.06 dB | 1744 MHz | 69.9 deg | 0.42 mV | 1 | 50.43 mV | 0.99 | 1.37 |
+| ff, 1.98 V, 0 C, high resistors | 9.46 dB | 1447 MHz | 64.9 deg | 5.52 mV | 1 | 50.63 mV | 1.29 | 1.05 |
+| ff, 1.62 V, 100 C, low resistors | 7.24 dB | 1754 MHz | 75.0 deg | 1.04 mV | 1 | 50.52 mV | 0.76 | 1.25 |
 
 Every binding row holds at the three crossings, and the gain keeps more than
-1 dB of margin at the slow, hot, low-resistor crossing. The Q spread misses
-the project's own limit of 2 at the fast, hot, low-supply crossing, which
-is not a row.
+1 dB of margin at the slow, hot, low-resistor crossing. The least Q falls
+under 1 at two crossings (0.99 and 0.76), which `make crossings` reports as a
+miss of load_q_least, and the spread stays under 2 at all three.
 
 ## 3. Commands
 
