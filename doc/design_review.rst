@@ -306,9 +306,11 @@ of R-10 are made now.
      - A second revision of the load gives M1 and the injector headroom at
        1.62 V, with headroom and Q rows of the project's own at every corner
        (the architecture, section 14).
-     - load_headroom at the four corners and at ff, 1.98 V, 100 C;
-       load_q_spread; load_q_least; the binding rows at every corner. These
-       rows come with the load revision.
+     - load_headroom at the four corners and at ff, 1.98 V, 100 C (met,
+       8.8 mV at ss_hot and 20.2 mV at that crossing); load_q_spread and
+       load_q_least (open at ss_cold on the extracted core, 2.63 and 0.31);
+       the binding rows at every corner (met), in ``signoff run`` of
+       2026-12-23.
    * - R-7
      - margin
      - The two binding rows with the least margin both sit at ss_hot and
@@ -317,7 +319,9 @@ of R-10 are made now.
      - The load revision leaves no binding row worse at its worst corner than
        these figures.
      - the binding rows at every corner, with load_headroom, load_q_spread and
-       load_q_least. These rows come with the load revision.
+       load_q_least, in ``signoff run`` of 2026-12-23. Bandwidth at ss_hot
+       rose to 1227 MHz, but the eye there fell to 42.7 % (still met), so
+       this repair is not complete (design failure note 1.12).
    * - R-8
      - test coverage
      - The self-test reads only the sign of the output. Held-out runs on the
@@ -339,7 +343,8 @@ of R-10 are made now.
      - The fit covers the band that shapes the eye, and a row of the
        project's own holds the model's PRBS7 eye within 3 points of the
        transistors' at every corner. The model bench simulates both.
-     - model_eye_err of the model bench at every corner
+     - model_eye_err of the model bench at every corner, met at 1.00 point or
+       less in ``signoff run`` of 2026-12-23
    * - R-10
      - wording
      - The failure notes and this review named some runs and findings only by
@@ -354,7 +359,8 @@ of R-10 are made now.
        measured against spends 8,390 um2 on its spiral alone.
      - rx_core is redrawn with the revised load and the strips closed, aiming
        at 6,000 um2 or less (the architecture, section 14).
-     - the redrawn core's area, rx_core.area_um2, from signoff run
+     - the redrawn core's area, rx_core.area_um2, 5,860 um2 in ``signoff run
+       signoff/rx_core.toml`` of 2026-12-23
 
 6. Review of the second-load and self-test plan
 ===============================================
@@ -387,9 +393,10 @@ was eased.
        voltage at 1.62 V and below V_SG1 - V_SDsat2 at 1.98 V. Every lever is
        weighed at both ends of the supply, and load_headroom also runs at ff,
        1.98 V, 100 C.
-     - load_headroom at the four corners and at ff, 1.98 V, 100 C;
-       load_q_spread; load_q_least; the binding rows at every corner. These
-       rows come with the load revision.
+     - load_headroom at the four corners and at ff, 1.98 V, 100 C, met in
+       ``signoff run`` of 2026-12-23 (M2 +20.2 mV at that crossing);
+       load_q_spread and load_q_least, open at ss_cold; the binding rows at
+       every corner, met.
    * - DR-18
      - blocks rows
      - With vcm_ref at 0.90 V the step of vcm_ref / 20 falls to 45.4 mV,
@@ -402,8 +409,9 @@ was eased.
        vcm_ref.
      - test_step_pos and test_step_neg at every corner; load_headroom at the
        four corners and at ff, 1.98 V, 100 C; load_q_spread; load_q_least;
-       the binding rows at every corner. The last four come with the load
-       revision.
+       the binding rows at every corner. vcm_ref stays at 1.00 V, and
+       load_headroom reads the CMFB and step amplifiers, whose tails were
+       widened (design failure note 1.11).
    * - DR-19
      - blocks rows
      - With G_T at 6 dB, V_T is 100.6 mV against the least good output step of
