@@ -249,9 +249,9 @@ in parallel by signoff.
 | Bench | Analyses | Time |
 |---|---|---|
 | ac | AC sweep, 1 MHz to 20 GHz | 3 s |
-| eye | channel AC, then 152 ns transient at 5 ps | 54 s |
+| eye | channel AC, then 152 ns transient at 5 ps | 55 s |
 | cmfb | two AC sweeps | 3 s |
-| step | 14 ns transient at 2 ps | 15 s |
+| step | 14 ns transient at 2 ps | 14 s |
 | startup | 2 us transient at 1 ns | 6 s |
 | selftest | 760 ns transient at 50 ps, gate-level sequencer | 140 s |
 | power | 600 ns transient at 1 ns, gate-level sequencer | 7 s |
@@ -262,13 +262,16 @@ in parallel by signoff.
 | test_step | 330 ns transient at 100 ps | 4 s |
 | noise | noise analysis, 200 kHz to 2 GHz | 3 s |
 | loadq_tracking | nine operating points for each of two cores, schematic leaves | 2 s |
-| model | block runs (AC, DC sweep, 41 ns transient), fit, model AC sweep | 12 s |
+| model | block runs (AC, DC sweep, 41 ns transient, 50 ns PRBS9 through the channel), fit, model AC sweep, model and transistor PRBS7 eyes | 108 s |
 | logic | Icarus bench and reset test | 1 s |
 | flow | OpenROAD flow, Verilog to routed layout, slow and fast corners | 58 s |
 | core_gain (signoff/rx_core.toml) | AC sweep, 100 kHz to 1 GHz | 2 s |
 
-The times of ac to test_step and of core_gain were taken before M2 and MB
-were resized, and those of noise to flow after it.
+The times of ac, eye, cmfb, step, startup, power, loadq, headroom,
+test_step and model were taken on 2026-12-23 on the redrawn core with the
+second load. Those of selftest, offset, hd3, noise, loadq_tracking, logic,
+flow and core_gain are from the first load revision and were not taken
+again.
 
 ## 5. Layout of the repository
 
