@@ -14,14 +14,15 @@ The eye and its bit errors at each corner are given in the following table.
 =======  =================  ===========  ======  ============  ======
 Corner   PRBS7 transistors  PRBS7 model  Errors  PRBS15 model  Errors
 =======  =================  ===========  ======  ============  ======
-tt       52.6 %             58.7 %       0       58.7 %        0
-ss_cold  61.4 %             61.3 %       0       61.3 %        0
-ss_hot   44.7 %             48.5 %       0       48.5 %        0
-ff_cold  57.6 %             64.5 %       0       64.5 %        0
+tt       52.2 %             56.5 %       0       56.5 %        0
+ss_cold  63.2 %             67.1 %       0       67.1 %        0
+ss_hot   42.7 %             46.8 %       0       46.7 %        0
+ff_cold  58.2 %             61.9 %       0       61.9 %        0
 =======  =================  ===========  ======  ============  ======
 
-The model's PRBS7 eye lies -0.1 to +6.9 points from the
-transistors'. The model holds one pole pair and a zero fitted up to three
-bandwidths, and it does not follow the stage's response above that band.
+The model's PRBS7 eye lies +3.7 to +4.3 points from the
+transistors', whose load here is the next stage's transistors and not a
+copy of the model. The model bench holds the difference in the same load
+to 3 points (row model_eye_err).
 
 Every eye is 40 % or more with no bit error.

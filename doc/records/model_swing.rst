@@ -8,7 +8,7 @@ the model as load. The source is set in two passes for each output swing.
 Compression is the fundamental gain against the gain at 10 mVpp, and HD3 is
 taken by FFT over whole periods.
 
-The transistors' HD3 at 400 mVpp and tt is -53.5 dBc (the hd3 row of the sign-off run of 2026-12-23 (build/signoff/rx_gain/spec/values.csv)).
+The transistors' HD3 at 400 mVpp and tt is -54.1 dBc (the hd3 row of the sign-off run of 2026-12-23 (build/signoff/rx_gain/spec/values.csv)).
 The model's limiting is one tanh fitted to the DC sweep, so its HD3 follows
 from the compression alone and does not hold the stage's own distortion.
 
@@ -20,12 +20,12 @@ The sweep at this corner is given in the following table.
 =============  ======================  ================  =========
 Output (mVpp)  Source, each side (mV)  Compression (dB)  HD3 (dBc)
 =============  ======================  ================  =========
-100            8.4                     -0.01             -67.6
-200            16.8                    -0.04             -55.5
-300            25.4                    -0.10             -48.4
-399            34.3                    -0.18             -43.2
-498            43.5                    -0.29             -39.2
-596            53.1                    -0.43             -35.9
+100            8.5                     -0.01             -67.4
+200            17.0                    -0.05             -55.3
+300            25.7                    -0.10             -48.2
+399            34.7                    -0.19             -43.1
+498            44.1                    -0.30             -39.1
+596            53.8                    -0.44             -35.7
 =============  ======================  ================  =========
 
 ss_cold (1.62 V)
@@ -36,12 +36,12 @@ The sweep at this corner is given in the following table.
 =============  ======================  ================  =========
 Output (mVpp)  Source, each side (mV)  Compression (dB)  HD3 (dBc)
 =============  ======================  ================  =========
-100            7.2                     -0.01             -69.1
-200            14.5                    -0.04             -57.1
-300            21.9                    -0.08             -49.9
-400            29.5                    -0.15             -44.8
-499            37.4                    -0.23             -40.8
-597            45.5                    -0.34             -37.5
+100            7.2                     -0.00             -79.8
+200            14.4                    -0.01             -67.8
+300            21.6                    -0.02             -60.7
+400            28.9                    -0.04             -55.7
+500            36.3                    -0.06             -51.8
+600            43.7                    -0.09             -48.6
 =============  ======================  ================  =========
 
 ss_hot (1.62 V)
@@ -52,12 +52,12 @@ The sweep at this corner is given in the following table.
 =============  ======================  ================  =========
 Output (mVpp)  Source, each side (mV)  Compression (dB)  HD3 (dBc)
 =============  ======================  ================  =========
-100            8.1                     -0.01             -71.8
-200            16.3                    -0.03             -59.8
-300            24.6                    -0.06             -52.7
-400            33.0                    -0.12             -47.6
-499            41.7                    -0.18             -43.6
-598            50.6                    -0.27             -40.3
+100            8.5                     -0.01             -69.9
+200            17.0                    -0.04             -57.8
+300            25.7                    -0.08             -50.7
+400            34.5                    -0.15             -45.6
+499            43.7                    -0.24             -41.6
+597            53.2                    -0.35             -38.3
 =============  ======================  ================  =========
 
 ff_cold (1.98 V)
@@ -68,12 +68,12 @@ The sweep at this corner is given in the following table.
 =============  ======================  ================  =========
 Output (mVpp)  Source, each side (mV)  Compression (dB)  HD3 (dBc)
 =============  ======================  ================  =========
-100            9.4                     -0.01             -65.3
-200            19.0                    -0.06             -53.2
-300            28.8                    -0.13             -46.1
-399            38.9                    -0.23             -40.9
-497            49.5                    -0.37             -36.9
-594            60.7                    -0.55             -33.5
+100            9.5                     -0.01             -65.2
+200            19.2                    -0.06             -53.1
+300            29.1                    -0.13             -46.0
+399            39.4                    -0.24             -40.8
+497            50.2                    -0.38             -36.8
+593            61.5                    -0.56             -33.4
 =============  ======================  ================  =========
 
 Every corner meets -35 dBc at 400 mVpp.

@@ -240,10 +240,10 @@ design is not signed off.
 The time each bench takes at tt on one thread, on the extracted core, each
 run alone with `signoff sim signoff/rx_gain.toml BENCH --corner tt --samples
 0` on 2026-12-23 and timed as a whole command, is given in the following
-table. The whole of `.ci/run` on a clean clone of main at 30dfcde, beside
+table. The whole of `.ci/run` on a clean clone of main at f189ae8, beside
 a copy of shared/, with an empty HOME (the venv, the netlists, the layout,
 the model, pytest and `signoff run` on both configurations with their
-faults), took 3 min 14 s on 2026-12-23, with the benches of each corner run
+faults), took 9 min 14 s on 2026-12-23, with the benches of each corner run
 in parallel by signoff.
 
 | Bench | Analyses | Time |
