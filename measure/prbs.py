@@ -20,7 +20,8 @@ PRBS_START    = 2 * HOLD
 PERIOD_BITS   = 127
 PERIODS       = 2
 LEVEL         = 0.100
-VCM           = 1.00
+# The benches' channel lifts the sources to vcm_ref, which follows vdd
+VCM           = 0.0
 
 
 def lfsr(order, tap):

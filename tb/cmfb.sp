@@ -8,9 +8,10 @@
 .include $ROOT/spice/rx_sequencer_idle.spice
 .include $ROOT/tb/next_stage.spice
 .include $ROOT/tb/idle_pins.spice
+.include $ROOT/tb/common_mode.spice
 
 Vdd      vdd     0  {vdd}
-Vref     vcm_ref 0  1.0
+Vref     vcm_ref 0  {vcm}
 Iref     vdd     iref  50u
 Xdut     inp inn outp outn vcm_ref iref cm_amp cm_ctl clk_cmp test_en step_pol dout
 +        vdd 0                                                         rx_gain_analog
@@ -20,7 +21,7 @@ Xpins    clk rst_n test_start vdd 0                                    idle_pins
 Xnext    outp outn vcm_ref 0                                           next_stage
 
 * Inputs held at the common mode from 50 ohm
-Vsrc     src   0    1.0
+Vsrc     src   0    {vcm}
 Rsrcp    src   inp  50
 Rsrcn    src   inn  50
 

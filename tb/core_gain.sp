@@ -4,9 +4,10 @@
 * Core under test, bench bias and the CMFB loop closed
 * ==========================================================================
 .include $ROOT/spice/rx_core.spice
+.include $ROOT/tb/common_mode.spice
 
 Vdd      vdd      0    {vdd}
-Vref     vcm_ref  0    1.0
+Vref     vcm_ref  0    {vcm}
 Ipair    vdd      ib_pair   50u
 Iloadp   vdd      ib_loadp  50u
 Iloadn   vdd      ib_loadn  50u
@@ -15,8 +16,8 @@ Xcore    gp gn outp outn vcm_ref cm cm ib_pair ib_loadp ib_loadn ib_cmfb
 +        vdd 0                                                          rx_core
 
 * 50 ohm differential source at the reference common mode
-Vsrcp    srcp  0  dc 1.0 ac 0.5
-Vsrcn    srcn  0  dc 1.0 ac 0.5 180
+Vsrcp    srcp  0  dc {vcm} ac 0.5
+Vsrcn    srcn  0  dc {vcm} ac 0.5 180
 Rsrcp    srcp  gp  50
 Rsrcn    srcn  gn  50
 

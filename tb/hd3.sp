@@ -6,12 +6,15 @@
 .include $ROOT/tb/stage_idle.spice
 
 * 200 MHz tone from 50 ohm, amplitude set below
-Vsrcp    srcp  0  dc 1.0 ac 0.5      sin(1.0 0.05 200e6)
-Vsrcn    srcn  0  dc 1.0 ac 0.5 180  sin(1.0 0.05 200e6 0 0 180)
+Vsrcp    srcp  0  dc {vcm} ac 0.5      sin({vcm} 0.05 200e6)
+Vsrcn    srcn  0  dc {vcm} ac 0.5 180  sin({vcm} 0.05 200e6 0 0 180)
 Rsrcp    srcp  inp  50
 Rsrcn    srcn  inn  50
 
 .control
+* vcm_ref's level, kept in a variable since each analysis opens a new plot
+let vcm_level = @vref[dc]
+set vcm_level = "$&vcm_level"
 set wr_singlescale
 set wr_vecnames
 
@@ -26,8 +29,8 @@ let amplitude = 0.2 / response / 2
 * variable, since each analysis opens a new plot.
 set amplitude = "$&amplitude"
 foreach pass 1 2
-  alter @vsrcp[sin] = [ 1.0 $amplitude 200e6 ]
-  alter @vsrcn[sin] = [ 1.0 $amplitude 200e6 0 0 180 ]
+  alter @vsrcp[sin] = [ $vcm_level $amplitude 200e6 ]
+  alter @vsrcn[sin] = [ $vcm_level $amplitude 200e6 0 0 180 ]
   tran 5p 70n 20n 5p
   let vout = v(outp) - v(outn)
   meas tran vout_max max vout

@@ -11,9 +11,10 @@
 .include $ROOT/build/xschem/rx_cmfb.spice
 .include $ROOT/build/xschem/rx_bias.spice
 .include $ROOT/build/xschem/rx_testgate.spice
+.include $ROOT/tb/common_mode.spice
 
 Vdd      vdd     0  {vdd}
-Vref     vcm_ref 0  1.0
+Vref     vcm_ref 0  {vcm}
 Iref     vdd     iref  50u
 Xbias    iref ib_pair ib_loadp ib_loadn ib_cmfb ib_test vdd 0         rx_bias
 Xpair    gp gn outn outp ib_pair 0                                     rx_pair
@@ -22,8 +23,8 @@ Xloadn   outn cm ib_loadn vdd 0                                        rx_load
 Xcmfb    outp outn vcm_ref cm ib_cmfb vdd 0                            rx_cmfb
 
 * 50 ohm differential drive about the common mode
-Vsrcp    srcp  0   dc 1.0
-Vsrcn    srcn  0   dc 1.0
+Vsrcp    srcp  0   dc {vcm}
+Vsrcn    srcn  0   dc {vcm}
 Rsrcp    srcp  gp  50
 Rsrcn    srcn  gn  50
 
@@ -34,6 +35,9 @@ Cstepp   stepp 0  200f
 Cstepn   stepn 0  200f
 
 .control
+* vcm_ref's level, kept in a variable since each analysis opens a new plot
+let vcm_level = @vref[dc]
+set vcm_level = "$&vcm_level"
 define margin_mv(vds, vdsat) (abs(vds) - abs(vdsat)) * 1e3
 define least(a, b) (a + b - abs(a - b)) / 2
 define most(a, b) (a + b + abs(a - b)) / 2
@@ -51,8 +55,8 @@ set ai_highest = -1e9
 * Nine input steps, as in loadq
 foreach input_mv -100 -75 -50 -25 0 25 50 75 100
   let half_volts = $input_mv * 1e-3 / 2
-  let volts_p = 1.0 + half_volts
-  let volts_n = 1.0 - half_volts
+  let volts_p = $vcm_level + half_volts
+  let volts_n = $vcm_level - half_volts
   alter vsrcp dc = $&volts_p
   alter vsrcn dc = $&volts_n
   op

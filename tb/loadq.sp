@@ -4,17 +4,18 @@
 * Core under test, common-mode loop closed
 * ==========================================================================
 .include $ROOT/spice/rx_core.spice
+.include $ROOT/tb/common_mode.spice
 
 Vdd      vdd     0  {vdd}
-Vref     vcm_ref 0  1.0
+Vref     vcm_ref 0  {vcm}
 Iref     vdd     iref  50u
 Xbias    iref ib_pair ib_loadp ib_loadn ib_cmfb ib_test vdd 0         rx_bias
 Xcore    gp gn outp outn vcm_ref cm cm ib_pair ib_loadp ib_loadn ib_cmfb
 +        vdd 0                                                         rx_core
 
 * 50 ohm differential drive about the common mode
-Vsrcp    srcp  0   dc 1.0
-Vsrcn    srcn  0   dc 1.0
+Vsrcp    srcp  0   dc {vcm}
+Vsrcn    srcn  0   dc {vcm}
 Rsrcp    srcp  gp  50
 Rsrcn    srcn  gn  50
 
@@ -23,6 +24,9 @@ Itestp   0  outp  dc 0 ac 1
 Itestn   0  outn  dc 0 ac 0
 
 .control
+* vcm_ref's level, kept in a variable since each analysis opens a new plot
+let vcm_level = @vref[dc]
+set vcm_level = "$&vcm_level"
 save v(outp) v(outn) v(xcore.xloadp.ai) v(xcore.xloadn.ai)
 
 * Nine input steps of 25 mV span -100 to +100 mV differential. The ends are
@@ -34,8 +38,8 @@ set q_min = 1e9
 set q_max = -1e9
 foreach input_mv -100 -75 -50 -25 0 25 50 75 100
   let half_volts = $input_mv * 1e-3 / 2
-  let volts_p = 1.0 + half_volts
-  let volts_n = 1.0 - half_volts
+  let volts_p = $vcm_level + half_volts
+  let volts_n = $vcm_level - half_volts
   alter vsrcp dc = $&volts_p
   alter vsrcn dc = $&volts_n
   op

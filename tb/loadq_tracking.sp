@@ -50,8 +50,10 @@ Cwire_cmctl  cm_ctl vss  10f
 * ==========================================================================
 * Both cores, common-mode loops closed, each with its own bias
 * ==========================================================================
+.include $ROOT/tb/common_mode.spice
+
 Vdd      vdd     0  {vdd}
-Vref     vcm_ref 0  1.0
+Vref     vcm_ref 0  {vcm}
 
 Iref_tracking   vdd  iref_tracking  50u
 Xbias_tracking  iref_tracking ib_pair_tracking ib_loadp_tracking ib_loadn_tracking
@@ -68,12 +70,12 @@ Xcore_plain     gp_plain gn_plain outp_plain outn_plain vcm_ref
 +               ib_loadn_plain ib_cmfb_plain vdd 0                      loadq_core_plain
 
 * 50 ohm differential drive about the common mode
-Vsrcp_tracking  srcp_tracking  0  dc 1.0
-Vsrcn_tracking  srcn_tracking  0  dc 1.0
+Vsrcp_tracking  srcp_tracking  0  dc {vcm}
+Vsrcn_tracking  srcn_tracking  0  dc {vcm}
 Rsrcp_tracking  srcp_tracking  gp_tracking  50
 Rsrcn_tracking  srcn_tracking  gn_tracking  50
-Vsrcp_plain     srcp_plain     0  dc 1.0
-Vsrcn_plain     srcn_plain     0  dc 1.0
+Vsrcp_plain     srcp_plain     0  dc {vcm}
+Vsrcn_plain     srcn_plain     0  dc {vcm}
 Rsrcp_plain     srcp_plain     gp_plain     50
 Rsrcn_plain     srcn_plain     gn_plain     50
 
@@ -84,6 +86,9 @@ Itestp_plain     0  outp_plain     dc 0 ac 1
 Itestn_plain     0  outn_plain     dc 0 ac 0
 
 .control
+* vcm_ref's level, kept in a variable since each analysis opens a new plot
+let vcm_level = @vref[dc]
+set vcm_level = "$&vcm_level"
 save v(outp_tracking) v(outn_tracking) v(outp_plain) v(outn_plain)
 save v(xcore_tracking.xloadp.ai) v(xcore_tracking.xloadn.ai)
 save v(xcore_plain.xloadp.ai) v(xcore_plain.xloadn.ai)
@@ -98,8 +103,8 @@ set q_min_plain = 1e9
 set q_max_plain = -1e9
 foreach input_mv -100 -75 -50 -25 0 25 50 75 100
   let half_volts = $input_mv * 1e-3 / 2
-  let volts_p = 1.0 + half_volts
-  let volts_n = 1.0 - half_volts
+  let volts_p = $vcm_level + half_volts
+  let volts_n = $vcm_level - half_volts
   alter vsrcp_tracking dc = $&volts_p
   alter vsrcn_tracking dc = $&volts_n
   alter vsrcp_plain dc = $&volts_p

@@ -2,13 +2,14 @@
 
 .include model_params.inc
 .include $ROOT/tb/next_stage.spice
+.include $ROOT/tb/common_mode.spice
 
 Vdd      vdd     0  {vdd}
-Vref     vcm_ref 0  1.0
+Vref     vcm_ref 0  {vcm}
 
 * 50 ohm differential source at the input common mode
-Vsrcp    srcp  0  dc 1.0 ac 0.5
-Vsrcn    srcn  0  dc 1.0 ac 0.5 180
+Vsrcp    srcp  0  dc {vcm} ac 0.5
+Vsrcn    srcn  0  dc {vcm} ac 0.5 180
 Rsrcp    srcp  inp  50
 Rsrcn    srcn  inn  50
 

@@ -5,8 +5,8 @@
 * ==========================================================================
 .include $ROOT/tb/stage_idle.spice
 
-Vsrcp    srcp  0  dc 1.0 ac 0.5
-Vsrcn    srcn  0  dc 1.0 ac 0.5 180
+Vsrcp    srcp  0  dc {vcm} ac 0.5
+Vsrcn    srcn  0  dc {vcm} ac 0.5 180
 Rsrcp    drivep  inp  50
 Rsrcn    driven  inn  50
 
@@ -20,11 +20,14 @@ Itestp   0  outp  dc 0 ac 0
 Itestn   0  outn  dc 0 ac 0
 
 * A second copy of the load, held by ideal sources, for its admittance
-Vloadp   loadp 0  dc 1.0 ac 0.5
-Vloadn   loadn 0  dc 1.0 ac 0.5 180
+Vloadp   loadp 0  dc {vcm} ac 0.5
+Vloadn   loadn 0  dc {vcm} ac 0.5 180
 Xloadcopy loadp loadn vcm_ref 0  next_stage
 
 .control
+* vcm_ref's level, kept in a variable since each analysis opens a new plot
+let vcm_level = @vref[dc]
+set vcm_level = "$&vcm_level"
 set wr_singlescale
 set wr_vecnames
 
@@ -72,7 +75,8 @@ wrdata model_dc.txt vin vout supply_ua
 * --------------------------------------------------------------------------
 * Common-mode step, vcm_ref up by 20 mV at 1 ns
 * --------------------------------------------------------------------------
-alter @vref[pulse] = [ 1.0 1.02 1n 50p 50p 1 2 ]
+let vcm_stepped = $vcm_level + 0.02
+alter @vref[pulse] = [ $vcm_level $&vcm_stepped 1n 50p 50p 1 2 ]
 save v(outp) v(outn) v(vcm_ref)
 tran 50p 41n 0 50p
 let vcm_out = (v(outp) + v(outn)) / 2

@@ -5,9 +5,10 @@
 * ==========================================================================
 .include model_params.inc
 .include $ROOT/tb/next_stage.spice
+.include $ROOT/tb/common_mode.spice
 
 Vdd      vdd     0  {vdd}
-Vref     vcm_ref 0  1.0
+Vref     vcm_ref 0  {vcm}
 Nstage   inp inn outp outn vcm_ref vdd 0  rx_gain
 Xnext    outp outn vcm_ref 0              next_stage
 

@@ -4,9 +4,10 @@
 * Stage and load, both the model fitted at the corner
 * ==========================================================================
 .include model_params.inc
+.include $ROOT/tb/common_mode.spice
 
 Vdd      vdd     0  {vdd}
-Vref     vcm_ref 0  1.0
+Vref     vcm_ref 0  {vcm}
 Nstage   inp inn outp outn vcm_ref vdd 0      rx_gain
 Nload    outp outn loadp loadn vcm_ref vdd 0  rx_gain
 Cloadp   loadp 0  200f
@@ -18,8 +19,9 @@ Cloadn   loadn 0  200f
 .include $ROOT/tb/channel.spice
 .include prbs_source.inc
 
-Vacp     srcp  chanp  dc 0 ac 0.5
-Vacn     srcn  chann  dc 0 ac 0.5 180
+* The PWL sources swing about 0 V, as in the eye bench's channel
+Vacp     chanp  srcp  dc {vcm} ac 0.5 180
+Vacn     chann  srcn  dc {vcm} ac 0.5
 Xchanp   chanp inp 0  channel cch={c_channel}
 Xchann   chann inn 0  channel cch={c_channel}
 

@@ -7,8 +7,8 @@
 
 * The ac bench's 50 ohm differential source. Its resistors are noiseless, so
 * the figures hold the stage's own noise with the source impedance present.
-Vsrcp    srcp  0  dc 1.0 ac 0.5
-Vsrcn    srcn  0  dc 1.0 ac 0.5 180
+Vsrcp    srcp  0  dc {vcm} ac 0.5
+Vsrcn    srcn  0  dc {vcm} ac 0.5 180
 Rsrcp    srcp  inp  50  noisy=0
 Rsrcn    srcn  inn  50  noisy=0
 

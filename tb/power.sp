@@ -10,15 +10,17 @@
 .include $ROOT/tb/idle_pins.spice
 
 * iref is drawn from the stage's own supply, so Vdd carries both
+.include $ROOT/tb/common_mode.spice
+
 Vdd      vdd     0  {vdd}
-Vref     vcm_ref 0  1.0
+Vref     vcm_ref 0  {vcm}
 Iref     vdd     iref  50u
 Xdut     inp inn outp outn vcm_ref iref clk rst_n test_start test_pass vdd 0  rx_gain
 Xpins    clk rst_n test_start vdd 0                                       idle_pins
 Xnext    outp outn vcm_ref 0                                              next_stage
 
 * Inputs held at the common mode from 50 ohm
-Vsrc     src   0    1.0
+Vsrc     src   0    {vcm}
 Rsrcp    src   inp  50
 Rsrcn    src   inn  50
 

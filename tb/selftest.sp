@@ -7,15 +7,16 @@
 .include $ROOT/spice/rx_gain.spice
 .include $ROOT/build/rx_sequencer.spice
 .include $ROOT/tb/next_stage.spice
+.include $ROOT/tb/common_mode.spice
 
 Vdd      vdd     0  {vdd}
-Vref     vcm_ref 0  1.0
+Vref     vcm_ref 0  {vcm}
 Iref     vdd     iref  50u
 Xdut     inp inn outp outn vcm_ref iref clk rst_n test_start test_pass vdd 0  rx_gain
 Xnext    outp outn vcm_ref 0                                              next_stage
 
 * Inputs held at the common mode from 50 ohm, as by an idle channel
-Vsrc     src   0    1.0
+Vsrc     src   0    {vcm}
 Rsrc_p   src   inp  50
 Rsrc_n   src   inn  50
 

@@ -10,9 +10,10 @@
 .include $ROOT/spice/rx_sequencer_idle.spice
 .include $ROOT/tb/next_stage.spice
 .include $ROOT/tb/idle_pins.spice
+.include $ROOT/tb/common_mode.spice
 
 Vdd      vdd     0  {vdd}
-Vref     vcm_ref 0  1.0
+Vref     vcm_ref 0  {vcm}
 Iref     vdd     iref  50u
 Xdut     inp inn outp outn vcm_ref iref clk rst_n test_start test_pass vdd 0  rx_gain_idle
 Xpins    clk rst_n test_start vdd 0                                       idle_pins

@@ -8,17 +8,20 @@
 .include $ROOT/spice/rx_sequencer_idle.spice
 .include $ROOT/tb/next_stage.spice
 .include $ROOT/tb/idle_pins.spice
+.include $ROOT/tb/common_mode.spice
 
-* Supply, vcm_ref and iref all ramp from 0 in 1 us, iref from the same supply
+* Supply and iref ramp from 0 in 1 us, iref from the same supply. vcm_ref
+* stays at 0 V until vdd passes V_CM, then follows vdd - V_CM, so no pin is
+* driven below vss during the ramp.
 Vdd      vdd     0  pwl(0 0  1u {vdd})
-Vref     vcm_ref 0  pwl(0 0  1u 1.0)
+Vref     vcm_ref 0  pwl(0 0  {1u * v_cm / vdd} 0  1u {vcm})
 Iref     vdd     iref  pwl(0 0  1u 50u)
 Xdut     inp inn outp outn vcm_ref iref clk rst_n test_start test_pass vdd 0  rx_gain_idle
 Xpins    clk rst_n test_start vdd 0                                       idle_pins
 Xnext    outp outn vcm_ref 0                                              next_stage
 
 * Inputs held at the common mode from 50 ohm, ramping with it
-Vsrc     src   0    pwl(0 0  1u 1.0)
+Vsrc     src   0    pwl(0 0  {1u * v_cm / vdd} 0  1u {vcm})
 Rsrcp    src   inp  50
 Rsrcn    src   inn  50
 

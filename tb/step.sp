@@ -10,8 +10,8 @@
 * ==========================================================================
 
 * -50 mV to +50 mV differential from 50 ohm, 50 ps linear edge at 3 ns
-Vsrcp    srcp  0  pwl(0 0.975  2.975n 0.975  3.025n 1.025)
-Vsrcn    srcn  0  pwl(0 1.025  2.975n 1.025  3.025n 0.975)
+Vsrcp    srcp  0  pwl(0 {vcm - 0.025}  2.975n {vcm - 0.025}  3.025n {vcm + 0.025})
+Vsrcn    srcn  0  pwl(0 {vcm + 0.025}  2.975n {vcm + 0.025}  3.025n {vcm - 0.025})
 Rsrcp    srcp  inp  50
 Rsrcn    srcn  inn  50
 

@@ -4,9 +4,10 @@
 * Test gate in test mode, loaded by the core
 * ==========================================================================
 .include $ROOT/spice/rx_core.spice
+.include $ROOT/tb/common_mode.spice
 
 Vdd      vdd     0  {vdd}
-Vref     vcm_ref 0  1.0
+Vref     vcm_ref 0  {vcm}
 Iref     vdd     iref  50u
 Xbias    iref ib_pair ib_loadp ib_loadn ib_cmfb ib_test vdd 0             rx_bias
 Xgate    inp inn gp gn vcm_ref test_en step_pol ib_test vdd 0            rx_testgate
@@ -18,7 +19,7 @@ Cout_p   outp  0  200f
 Cout_n   outn  0  200f
 
 * Inputs held at the common mode from 50 ohm, as by an idle channel
-Vsrc     src   0    1.0
+Vsrc     src   0    {vcm}
 Rsrc_p   src   inp  50
 Rsrc_n   src   inn  50
 
