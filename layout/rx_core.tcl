@@ -11,8 +11,8 @@ set size(pair.M1)   {W 60    L 0.15    nf 6}
 set size(pair.M2)   {W 60    L 0.15    nf 6}
 set size(pair.R1)   {W 5.73  L 2.15}
 set size(pair.R2)   {W 5.73  L 2.15}
-set size(pair.M3)   {W 72    L 0.5     nf 8}
-set size(pair.M4)   {W 4     L 0.5     nf 1}
+set size(pair.M3)   {W 216   L 0.35    nf 24}
+set size(pair.M4)   {W 12    L 0.35    nf 2}
 
 # rx_load
 set size(load.RD)   {W 2.85  L 4.635}
@@ -37,8 +37,8 @@ set size(cmfb.M1)   {W 8     L 1       nf 2}
 set size(cmfb.M2)   {W 8     L 1       nf 2}
 set size(cmfb.M3)   {W 4     L 1       nf 1}
 set size(cmfb.M4)   {W 4     L 1       nf 1}
-set size(cmfb.M5)   {W 8     L 1       nf 2}
-set size(cmfb.M6)   {W 8     L 1       nf 2}
+set size(cmfb.M5)   {W 24    L 1       nf 4}
+set size(cmfb.M6)   {W 24    L 1       nf 4}
 set size(cmfb.CC)   {W 16    L 16}
 
 # Widths that the kit's res_high_po generators draw
@@ -457,29 +457,36 @@ proc draw_pair {} {
         via via2 $x $yl
     }
 
-    # Tail mirror
-    mos pair.M3 nfet_01v8 $size(pair.M3) 0 [expr {4.5 + $ydrop}] 1 1 0
-    set w4 [expr {[dict get $size(pair.M4) W] / double([dict get $size(pair.M4) nf])}]
-    mos pair.M4 nfet_01v8 $size(pair.M4) 5.5 [expr {9.0 + $ydrop - $w4 / 2.0}] 1 1 0
+    # Tail mirror, the diode beside the tail with its top edge level
+    set nf3 [dict get $size(pair.M3) nf]
+    set w3 [expr {[dict get $size(pair.M3) W] / double($nf3)}]
+    mos pair.M3 nfet_01v8 $size(pair.M3) 0 [expr {9.0 + $ydrop - $w3 / 2.0}] 1 1 0
+    set nf4 [dict get $size(pair.M4) nf]
+    set w4 [expr {[dict get $size(pair.M4) W] / double($nf4)}]
+    set x4 [expr {[col pair.M3 $nf3] + 0.64 * ($nf4 / 2.0) + 1.2}]
+    mos pair.M4 nfet_01v8 $size(pair.M4) $x4 [expr {9.0 + $ydrop - $w4 / 2.0}] 1 1 0
     set ybar [expr {9.0 + $ydrop + 0.275}]
     rect m1 [expr {[col pair.M3 0] - 0.115}] [expr {$ybar - 0.115}] \
-            [expr {[col pair.M4 1] + 0.115}] [expr {$ybar + 0.115}]
+            [expr {[col pair.M4 $nf4] + 0.115}] [expr {$ybar + 0.115}]
     rect m1 [expr {[col pair.M4 1] - 0.115}] [expr {9.0 + $ydrop}] \
             [expr {[col pair.M4 1] + 0.115}] $ybar
-    for {set k 0} {$k <= 8} {incr k} {
+    for {set k 0} {$k <= $nf3} {incr k} {
         via via1 [col pair.M3 $k] [expr {($k % 2 ? 8.0 : 6.0) + $ydrop}]
     }
-    via via1 [col pair.M4 0] [expr {6.0 + $ydrop}]
-    hwire m2 [expr {8.0 + $ydrop}] [col pair.M3 1] [col pair.M3 7]
-    hwire m2 [expr {6.0 + $ydrop}] -4.2 [col pair.M4 0]
+    for {set k 0} {$k <= $nf4} {incr k 2} {
+        via via1 [col pair.M4 $k] [expr {6.0 + $ydrop}]
+    }
+    set xtap [expr {[col pair.M3 0] - 0.55}]
+    hwire m2 [expr {8.0 + $ydrop}] [col pair.M3 1] [col pair.M3 [expr {$nf3 - 1}]]
+    hwire m2 [expr {6.0 + $ydrop}] $xtap [col pair.M4 $nf4]
     via via2 1.6 [expr {8.0 + $ydrop}]
     vwire m3 1.6 [expr {8.0 + $ydrop}] [expr {($ylower + $yupper) / 2.0}] 0.3
     stack 1.6 [expr {($ylower + $yupper) / 2.0}] 1 3
 
     # Tail taps under the mirror, on the vss rail
-    tap p -4.8 7.0 $yvss
-    via via1 -4.2 [expr {6.0 + $ydrop}]
-    vwire m1 -4.2 [expr {6.0 + $ydrop}] $yvss 0.26
+    tap p [expr {$xtap - 0.6}] [expr {[col pair.M4 $nf4] + 0.5}] $yvss
+    via via1 $xtap [expr {6.0 + $ydrop}]
+    vwire m1 $xtap [expr {6.0 + $ydrop}] $yvss 0.26
     foreach x {-3.5 0.0 3.5 6.3} {
         stack $x $yvss 1 4
     }
@@ -583,8 +590,8 @@ proc draw_cmfb {yrow1} {
     # substrate tie of that row stops
     set x0 32.2
     set nmos {
-        {M6 nfet_01v8     -11.0 ib      vss  ib}
-        {M5 nfet_01v8     -6.5  ib      vss  tail}
+        {M6 nfet_01v8     -14.5 ib      vss  ib}
+        {M5 nfet_01v8     -8.0  ib      vss  tail}
         {M1 nfet_01v8_lvt -2.0  vcm_ref tail x}
         {M2 nfet_01v8_lvt  2.5  sense   tail cm_amp}
     }

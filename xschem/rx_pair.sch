@@ -67,15 +67,15 @@ C {lab_pin.sym} 1470 330 0 0 {name=l122 lab=tail}
 C {lab_pin.sym} 1490 300 0 0 {name=l123 lab=vss}
 T {same as R1A} 1520 290 0 0 0.2 0.2 {}
 T {Tail mirror} 400 390 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M3 L=0.5 W=72 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=M3 L=0.35 W=216 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 470 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 980 500 0 0 {name=l16 lab=ib}
 C {lab_pin.sym} 1020 530 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 1020 500 0 0 {name=l18 lab=vss}
-T {tail, 18 times the diode, 900 uA} 1050 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail, 18 times the diode, 900 uA, W/L for saturation with the input 50 mV under vcm_ref at ss, 1.62 V} 1050 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=M4 L=0.35 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l19 lab=ib}
 C {lab_pin.sym} 380 500 0 0 {name=l20 lab=ib}
 C {lab_pin.sym} 420 530 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 420 500 0 0 {name=l22 lab=vss}
-T {diode for the 50 uA from rx_bias} 450 490 0 0 0.2 0.2 {}
+T {diode for the 50 uA from rx_bias, same L as the tail} 450 490 0 0 0.2 0.2 {}
