@@ -78,6 +78,16 @@ foreach input_mv -100 -75 -50 -25 0 25 50 75 100
   let current_p = @m.xpair.xm2.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
   let current_n = @m.xpair.xm1.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
   echo "step $input_mv mV in: side currents $&current_p uA (outp), $&current_n uA (outn)"
+
+  * Gyrator current and the CMFB's steering voltage at the middle of the swing
+  if $input_mv eq 0
+    let m2_ua = abs(@m.xloadp.xm2.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
+    let j1_ua = abs(@m.xloadp.xj1.msky130_fd_pr__nfet_01v8[id]) * 1e6
+    let cm_ctl = v(cm)
+    set m2_ua = "$&m2_ua"
+    set j1_ua = "$&j1_ua"
+    set cm_ctl = "$&cm_ctl"
+  end
 end
 
 * Each device's least margin, then the figures of the rows
@@ -109,5 +119,8 @@ echo "mi_margin_mv = $&mi"
 echo "tail_margin_mv = $&tail"
 echo "ai_min_v = $ai_lowest"
 echo "ai_max_v = $ai_highest"
+echo "m2_current_ua = $m2_ua"
+echo "j1_current_ua = $j1_ua"
+echo "cm_ctl_v = $cm_ctl"
 .endc
 .end

@@ -36,6 +36,7 @@ save v(outp) v(outn) v(xcore.xloadp.ai) v(xcore.xloadn.ai)
 * opens a new plot.
 set q_min = 1e9
 set q_max = -1e9
+set cm_failed = 0
 foreach input_mv -100 -75 -50 -25 0 25 50 75 100
   let half_volts = $input_mv * 1e-3 / 2
   let volts_p = $vcm_level + half_volts
@@ -45,6 +46,14 @@ foreach input_mv -100 -75 -50 -25 0 25 50 75 100
   op
   let output_mv = (v(outp) - v(outn)) * 1e3
   set output_mv = "$&output_mv"
+
+  * A point that gmin stepping left on a second solution shows as an output
+  * common mode away from vcm_ref, and its Q would be wrong
+  let cm_error_mv = ((v(outp) + v(outn)) / 2 - $vcm_level) * 1e3
+  set cm_error_mv = "$&cm_error_mv"
+  if abs(cm_error_mv) gt 20
+    set cm_failed = 1
+  end
 
   * Test current into outp, then into outn
   alter @itestp[acmag] = 1
@@ -57,7 +66,7 @@ foreach input_mv -100 -75 -50 -25 0 25 50 75 100
   ac lin 1 900e6 900e6
   let quality_n = imag(v(xcore.xloadn.ai)) / real(v(xcore.xloadn.ai))
   set quality_n = "$&quality_n"
-  echo "step $input_mv mV in: $output_mv mV out, Q $quality_p (outp), $quality_n (outn)"
+  echo "step $input_mv mV in: $output_mv mV out, common mode $cm_error_mv mV off vcm_ref, Q $quality_p (outp), $quality_n (outn)"
 
   foreach quality $quality_p $quality_n
     if $quality lt $q_min
@@ -68,15 +77,19 @@ foreach input_mv -100 -75 -50 -25 0 25 50 75 100
     end
   end
 end
-echo "q_min = $q_min"
-echo "q_max = $q_max"
-
-* A spread means nothing once Q is negative anywhere on the swing
-if $q_min gt 0
-  let q_spread = $q_max / $q_min
-  echo "q_spread = $&q_spread"
+if $cm_failed
+  echo "note: no Q printed, the output common mode lies more than 20 mV off vcm_ref on the swing"
 else
-  echo "note: q_spread not printed, the load is active (Q $q_min)"
+  echo "q_min = $q_min"
+  echo "q_max = $q_max"
+
+  * A spread means nothing once Q is negative anywhere on the swing
+  if $q_min gt 0
+    let q_spread = $q_max / $q_min
+    echo "q_spread = $&q_spread"
+  else
+    echo "note: q_spread not printed, the load is active (Q $q_min)"
+  end
 end
 .endc
 .end

@@ -177,5 +177,13 @@ if $q_min_plain gt 0
 else
   echo "note: q_spread_no_tracking not printed, Q falls to $q_min_plain on the swing"
 end
+
+* What the branch buys: the spread without it over the spread with it
+if ($q_min gt 0) & ($q_min_plain gt 0)
+  let spread_ratio = q_spread_no_tracking / q_spread
+  echo "spread_ratio = $&spread_ratio"
+else
+  echo "note: spread_ratio not printed, a spread is missing"
+end
 .endc
 .end
