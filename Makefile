@@ -15,7 +15,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all python netlists benches layout layout-png model model-fits model-prbs15 \
-        model-swing plots tt crossings test clean
+        model-swing plots tt crossings input-cm test clean
 
 all: python netlists sequencer benches layout model
 
@@ -145,6 +145,29 @@ crossings: all
 	    signoff sim tb/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 	        --out $(BUILD)/crossings/$$corner || status=1; \
 	done; exit $$status
+
+# ac and eye at the ends of the input's common-mode range and from a link
+# partner at 1.98 V, each a copy of the deck with vcm_in moved
+INPUT_CM_LEVELS := low:{vcm-0.05} high:{vcm+0.05} partner:1.26
+INPUT_CM_DECKS  := $(foreach level,$(INPUT_CM_LEVELS),$(foreach deck,ac eye, \
+                       $(BUILD)/input_cm/$(deck)_$(firstword $(subst :, ,$(level))).sp))
+
+$(BUILD)/input_cm/%.sp: tb/ac.sp tb/eye.sp Makefile
+	@mkdir -p $(@D)
+	@deck=$(firstword $(subst _, ,$*)); case=$(lastword $(subst _, ,$*)); \
+	level=$$(echo '$(INPUT_CM_LEVELS)' | tr ' ' '\n' | sed -n "s/^$$case://p"); \
+	sed "/^\.include \$$ROOT\/tb\/stage_idle\.spice/a .param vcm_in = $$level" tb/$$deck.sp > $@
+	@grep -q '^.param vcm_in' $@
+
+input-cm: all $(INPUT_CM_DECKS)
+	@status=0; \
+	signoff sim tb/input_cm.toml ac_cm_low ac_cm_high eye_cm_low eye_cm_high --corner ss_cold \
+	    --samples 0 --out $(BUILD)/input_cm/ss_cold || status=1; \
+	signoff sim tb/input_cm.toml ac_cm_low ac_cm_high eye_cm_low eye_cm_high --corner ff_hot \
+	    --samples 0 --out $(BUILD)/input_cm/ff_hot || status=1; \
+	signoff sim tb/input_cm.toml ac_partner eye_partner --corner ss_cold \
+	    --samples 0 --out $(BUILD)/input_cm/partner || status=1; \
+	exit $$status
 
 test: all
 	python3 -m pytest -q tests

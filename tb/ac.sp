@@ -6,8 +6,8 @@
 .include $ROOT/tb/stage_idle.spice
 
 * 50 ohm differential source at the input common mode
-Vsrcp    srcp  0  dc {vcm} ac 0.5
-Vsrcn    srcn  0  dc {vcm} ac 0.5 180
+Vsrcp    srcp  0  dc {vcm_in} ac 0.5
+Vsrcn    srcn  0  dc {vcm_in} ac 0.5 180
 Rsrcp    srcp  inp  50
 Rsrcn    srcn  inn  50
 

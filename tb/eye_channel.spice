@@ -10,9 +10,10 @@
 * C_ch for 6.0 dB at 1 GHz with the stage attached, set at tt
 .param c_channel = 1.566p
 
-* The PWL sources swing about 0 V, and these lift them to vcm_ref's level
+* The PWL sources swing about 0 V, and these lift them to the input's
+* common mode
 * and carry the AC drive of the loss measurement
-Vacp     chanp  srcp  dc {vcm} ac 0.5 180
-Vacn     chann  srcn  dc {vcm} ac 0.5
+Vacp     chanp  srcp  dc {vcm_in} ac 0.5 180
+Vacn     chann  srcn  dc {vcm_in} ac 0.5
 Xchanp   chanp inp 0  channel cch={c_channel}
 Xchann   chann inn 0  channel cch={c_channel}
