@@ -18,44 +18,56 @@ C {lab_pin.sym} 420 270 0 0 {name=l1 lab=ai}
 C {lab_pin.sym} 420 330 0 0 {name=l2 lab=out}
 C {lab_pin.sym} 440 300 0 0 {name=l3 lab=vss}
 T {R_D 671 ohm with heads, sets the DC gain} 470 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 150 0 0 {name=M1 L=0.35 W=72 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 150 0 0 {name=M1 L=0.18 W=48 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 120 0 0 {name=l4 lab=vdd}
 C {lab_pin.sym} 380 150 0 0 {name=l5 lab=g1}
 C {lab_pin.sym} 420 180 0 0 {name=l6 lab=ai}
 C {lab_pin.sym} 420 150 0 0 {name=l7 lab=vdd}
-T {gyrator CS device, hvt lifts V_SG1 for M2 at 1.98 V, wide for saturation at 1.62 V} 450 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 150 0 0 {name=M2 L=0.35 W=64 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {gyrator CS device, standard Vt at 0.18 um for a small gate, V_th still keeps M2 saturated at ff, 1.98 V, 100 C} 450 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 150 0 0 {name=M2 L=0.35 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 0 {name=l8 lab=ai}
-C {lab_pin.sym} 980 150 0 0 {name=l9 lab=ib}
+C {lab_pin.sym} 980 150 0 0 {name=l9 lab=bp}
 C {lab_pin.sym} 1020 180 0 0 {name=l10 lab=g1}
 C {lab_pin.sym} 1020 150 0 0 {name=l11 lab=vdd}
-T {gyrator CG device, wide for a low V_SDsat at 1.98 V and 100 C, gate over 6 um2} 1050 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=J1 L=0.5 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {gyrator CG device, 11 um2 gate, narrow so its C_gs loads ai less} 1050 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=J1 L=1 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l12 lab=g1}
 C {lab_pin.sym} 980 300 0 0 {name=l13 lab=cm_ctl}
 C {lab_pin.sym} 1020 330 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 1020 300 0 0 {name=l15 lab=vss}
-T {J1 about 60 to 250 uA, steered by the CMFB, short for saturation at 1.62 V} 1050 290 0 0 0.2 0.2 {}
+T {narrow and long, so cm_ctl sits near 1 V, inside the CMFB output range at 1.62 V and 1.98 V} 1050 290 0 0 0.2 0.2 {}
 T {Gate bias of M2} 400 390 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=MB L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 470 0 0 {name=l16 lab=ib}
 C {lab_pin.sym} 380 500 0 0 {name=l17 lab=ib}
 C {lab_pin.sym} 420 530 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 420 500 0 0 {name=l19 lab=vss}
-T {diode, narrow to lift M2 gate and cut its overdrive} 450 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=MCAP L=5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 470 0 0 {name=l20 lab=vss}
+T {diode for the 50 uA from rx_bias, reference of MS and JR} 450 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 500 0 0 {name=MS L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 470 0 0 {name=l20 lab=bp}
 C {lab_pin.sym} 980 500 0 0 {name=l21 lab=ib}
 C {lab_pin.sym} 1020 530 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 1020 500 0 0 {name=l23 lab=vss}
-T {MOS decoupling, M2 Cgs would couple ai into the bias} 1050 490 0 0 0.2 0.2 {}
+T {sink, 50 uA from ib into the gate diode MG} 1050 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 650 0 0 {name=MG L=0.18 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 420 620 0 0 {name=l60 lab=vdd}
+C {lab_pin.sym} 380 650 0 0 {name=l61 lab=bp}
+C {lab_pin.sym} 420 680 0 0 {name=l62 lab=bp}
+C {lab_pin.sym} 420 650 0 0 {name=l63 lab=vdd}
+T {hvt diode from vdd, follows V_SG2 plus the window, so M2 holds 100 to 180 uA over process and temperature} 450 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 650 0 0 {name=MGC L=5 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 620 0 0 {name=l64 lab=vdd}
+C {lab_pin.sym} 980 650 0 0 {name=l65 lab=bp}
+C {lab_pin.sym} 1020 680 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} 1020 650 0 0 {name=l67 lab=vdd}
+T {MOS decoupling of M2 gate to vdd, lvt so it stays inverted} 1050 640 0 0 0.2 0.2 {}
 T {Bias-tracking injector} 1600 40 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 150 0 0 {name=MC L=0.35 W=36 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 150 0 0 {name=MC L=0.18 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 120 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 1580 150 0 0 {name=l25 lab=g1}
 C {lab_pin.sym} 1620 180 0 0 {name=l26 lab=s}
 C {lab_pin.sym} 1620 150 0 0 {name=l27 lab=vdd}
-T {sensing copy of M1 at half size (k = 2), same hvt device} 1650 140 0 0 0.2 0.2 {}
+T {sensing copy of M1 at a quarter size (k = 4), same device} 1650 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=JR L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l28 lab=s}
 C {lab_pin.sym} 1580 300 0 0 {name=l29 lab=ib}
@@ -68,40 +80,21 @@ C {lab_pin.sym} 1580 450 0 0 {name=l33 lab=s}
 C {lab_pin.sym} 1620 480 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 1620 450 0 0 {name=l35 lab=vss}
 T {diode takes k I_copy - J2} 1650 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 450 0 0 {name=MN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 450 0 0 {name=MN L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 420 0 0 {name=l36 lab=p}
 C {lab_pin.sym} 2180 450 0 0 {name=l37 lab=s}
 C {lab_pin.sym} 2220 480 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 2220 450 0 0 {name=l39 lab=vss}
-T {gain 2 back to the scale of M1, short for a fast mirror} 2250 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 150 0 0 {name=MP L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {gain 0.75, sets the tracking gain near 0.2 for Q and settling at ss_cold} 2250 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 150 0 0 {name=MP L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 120 0 0 {name=l40 lab=vdd}
 C {lab_pin.sym} 2180 150 0 0 {name=l41 lab=p}
 C {lab_pin.sym} 2220 180 0 0 {name=l42 lab=p}
 C {lab_pin.sym} 2220 150 0 0 {name=l43 lab=vdd}
-T {PMOS diode of the injector mirror, short so the mirror pole stays above 3 GHz} 2250 140 0 0 0.2 0.2 {}
+T {PMOS diode of the injector mirror at half of MI to save current, short for a fast mirror} 2250 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 300 0 0 {name=MI L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 270 0 0 {name=l44 lab=vdd}
 C {lab_pin.sym} 2180 300 0 0 {name=l45 lab=p}
 C {lab_pin.sym} 2220 330 0 0 {name=l46 lab=ai}
 C {lab_pin.sym} 2220 300 0 0 {name=l47 lab=vdd}
-T {injector, alpha k = 1, wide for saturation at 1.62 V, short for a fast mirror} 2250 290 0 0 0.2 0.2 {}
-T {Output bleed} 400 640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 750 0 0 {name=JB L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 720 0 0 {name=l48 lab=bd}
-C {lab_pin.sym} 380 750 0 0 {name=l49 lab=ib}
-C {lab_pin.sym} 420 780 0 0 {name=l50 lab=vss}
-C {lab_pin.sym} 420 750 0 0 {name=l51 lab=vss}
-T {half of MB, 25 uA into the bleed diode} 450 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 750 0 0 {name=MBD L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 720 0 0 {name=l52 lab=vdd}
-C {lab_pin.sym} 980 750 0 0 {name=l53 lab=bd}
-C {lab_pin.sym} 1020 780 0 0 {name=l54 lab=bd}
-C {lab_pin.sym} 1020 750 0 0 {name=l55 lab=vdd}
-T {bleed mirror diode} 1050 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 750 0 0 {name=MBL L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 720 0 0 {name=l56 lab=vdd}
-C {lab_pin.sym} 1580 750 0 0 {name=l57 lab=bd}
-C {lab_pin.sym} 1620 780 0 0 {name=l58 lab=out}
-C {lab_pin.sym} 1620 750 0 0 {name=l59 lab=vdd}
-T {bleed, 50 uA of the side current bypasses R_D and moves ai down about 34 mV} 1650 740 0 0 0.2 0.2 {}
+T {injector, wide for saturation at 1.62 V, short for a fast mirror} 2250 290 0 0 0.2 0.2 {}
