@@ -58,9 +58,9 @@ The pins of rx_gain are listed in the following table.
 Pin        Type        Level               Function
 ========== =========== =================== ====================================================
 vdd, vss   supply      1.62 to 1.98 V      one supply for the analog blocks and the logic
-inp, inn   analog in   common mode 1.00 V  signal input from the channel
+inp, inn   analog in   vcm_ref +/- 50 mV   signal input from the channel
 outp, outn analog out  common mode vcm_ref drives the next stage and the comparator
-vcm_ref    analog in   1.00 V              common-mode target, drives gates and the ladder only
+vcm_ref    analog in   vdd - V_CM          common-mode target, drives gates and the ladder only
 iref       analog in   50 uA into the pin  reference current, sourced from vdd
 clk        digital in  50 MHz, test only   comparator and sequencer clock
 rst_n      digital in  low resets          asynchronous reset of every flip-flop
@@ -79,7 +79,8 @@ Condition                       Value
 Supply                          1.62 to 1.98 V
 Junction temperature            0 to 100 C
 Process                         SKY130 tt, ss and ff, resistors and capacitors typical, high and low
-vcm_ref                         1.00 V
+vcm_ref                         vdd - V_CM, V_CM = 0.72 V +/- 20 mV, 0 V until vdd exceeds V_CM
+Input common mode               vcm_ref - 50 mV to vcm_ref + 50 mV
 iref                            50 uA
 Source                          50 ohm differential, 50 ps edges
 Channel                         lumped, 6 dB loss at 1 GHz
@@ -314,18 +315,20 @@ and cm_amp wires cross loadn only. The sequencer is routed by the kit's OpenROAD
 The self-test needs the supply, the two bias pins, a clock and two digital
 pins. The steps are the following.
 
-1. Apply vdd between 1.62 and 1.98 V, vcm_ref at 1.00 V and 50 uA into iref,
-   with rst_n held low (0 V). Hold inp and inn at 1.00 V, or leave them on an
-   idle channel at that common mode.
-2. Wait 2 us after vdd reaches its level, so that the bias and the
+1. Apply vdd between 1.62 and 1.98 V and 50 uA into iref, with rst_n held
+   low (0 V) and vcm_ref, inp and inn at 0 V.
+2. Once vdd has settled, apply vcm_ref at vdd - 0.72 V (within 20 mV), then
+   hold inp and inn at vcm_ref, or leave them on an idle channel at that
+   common mode. No pin is driven below vss or above vdd at any time.
+3. Wait 2 us after vcm_ref reaches its level, so that the bias and the
    common-mode loop settle.
-3. Start clk at 50 MHz (levels 0 and vdd, edges of 1 ns or faster, where the
+4. Start clk at 50 MHz (levels 0 and vdd, edges of 1 ns or faster, where the
    benches used 0.1 ns through a kit inverter), then take rst_n high.
-4. Take test_start from low to high at least two clk cycles after rst_n
+5. Take test_start from low to high at least two clk cycles after rst_n
    rises. Hold it high for at least two clk cycles. It may stay high.
-5. Read test_pass 30 clk cycles (600 ns) or more after test_start rises.
+6. Read test_pass 30 clk cycles (600 ns) or more after test_start rises.
    A level above vdd / 2 is a pass.
-6. To run the test again, take test_start low for at least two clk cycles and
+7. To run the test again, take test_start low for at least two clk cycles and
    raise it again. rst_n low at any time ends the test and clears test_pass.
 
 A pass shows that the pair, both loads and the common-mode loop hold an
