@@ -16,20 +16,19 @@ set size(pair.M4)   {W 12    L 0.35    nf 2}
 
 # rx_load
 set size(load.RD)   {W 2.85  L 4.635}
-set size(load.M1)   {W 72    L 0.35    nf 4}
-set size(load.M2)   {W 64    L 0.35    nf 4}
-set size(load.J1)   {W 40    L 0.5     nf 2}
+set size(load.M1)   {W 48    L 0.18    nf 4}
+set size(load.M2)   {W 32    L 0.35    nf 4}
+set size(load.J1)   {W 6     L 1       nf 1}
 set size(load.MB)   {W 8     L 1       nf 2}
-set size(load.MCAP) {W 20    L 5       nf 2}
-set size(load.MC)   {W 36    L 0.35    nf 2}
+set size(load.MS)   {W 8     L 1       nf 2}
+set size(load.MG)   {W 10    L 0.18    nf 2}
+set size(load.MGC)  {W 10    L 5       nf 2}
+set size(load.MC)   {W 12    L 0.18    nf 1}
 set size(load.JR)   {W 2     L 1       nf 1}
 set size(load.MD)   {W 2     L 0.15    nf 1}
-set size(load.MN)   {W 4     L 0.15    nf 1}
-set size(load.MP)   {W 32    L 0.15    nf 4}
+set size(load.MN)   {W 1.5   L 0.15    nf 1}
+set size(load.MP)   {W 16    L 0.15    nf 2}
 set size(load.MI)   {W 32    L 0.15    nf 4}
-set size(load.JB)   {W 4     L 1       nf 1}
-set size(load.MBD)  {W 4     L 1       nf 1}
-set size(load.MBL)  {W 8     L 1       nf 2}
 
 # rx_cmfb
 set size(cmfb.RS)   {W 0.35  L 20.515}
@@ -37,9 +36,9 @@ set size(cmfb.M1)   {W 8     L 1       nf 2}
 set size(cmfb.M2)   {W 8     L 1       nf 2}
 set size(cmfb.M3)   {W 4     L 1       nf 1}
 set size(cmfb.M4)   {W 4     L 1       nf 1}
-set size(cmfb.M5)   {W 24    L 1       nf 4}
-set size(cmfb.M6)   {W 24    L 1       nf 4}
-set size(cmfb.CC)   {W 16    L 16}
+set size(cmfb.M5)   {W 12    L 0.5     nf 3}
+set size(cmfb.M6)   {W 12    L 0.5     nf 3}
+set size(cmfb.CC)   {W 18    L 14.2}
 
 # Widths that the kit's res_high_po generators draw
 set res_widths {0.35 0p35  0.69 0p69  1.41 1p41  2.85 2p85  5.73 5p73}
@@ -497,34 +496,32 @@ proc draw_pair {} {
 # --------------------------------------------------------------------------
 
 proc draw_load {tag side} {
-    global size line yvss xout
+    global size line yvss yvdd xout
     set x0 [expr {$side * 13.5}]
     set nmos {
         {J1   nfet_01v8      6.5  cm_ctl vss g1}
-        {MB   nfet_01v8_lvt  10.5 ib     vss ib}
-        {JR   nfet_01v8_lvt  14.0 ib     vss s}
-        {MD   nfet_01v8      16.5 s      vss s}
-        {MN   nfet_01v8      18.5 s      vss p}
-        {JB   nfet_01v8_lvt  21.0 ib     vss bd}
-        {MCAP nfet_01v8_lvt  28.6 ib     vss vss}
+        {MB   nfet_01v8_lvt  10.0 ib     vss ib}
+        {MS   nfet_01v8_lvt  13.7 ib     vss bp}
+        {JR   nfet_01v8_lvt  17.0 ib     vss s}
+        {MD   nfet_01v8      19.5 s      vss s}
+        {MN   nfet_01v8      21.5 s      vss p}
     }
     set pmos {
-        {M1   pfet_01v8_hvt  6.0  g1  vdd ai}
-        {MC   pfet_01v8_hvt  10.2 g1  vdd s}
-        {M2   pfet_01v8_lvt  13.8 ib  ai  g1}
-        {MI   pfet_01v8      18.3 p   vdd ai}
-        {MP   pfet_01v8      21.9 p   vdd p}
-        {MBD  pfet_01v8_lvt  25.2 bd  vdd bd}
-        {MBL  pfet_01v8_lvt  28.8 bd  vdd out}
+        {M1   pfet_01v8      6.0  g1  vdd ai}
+        {MC   pfet_01v8      9.0  g1  vdd s}
+        {M2   pfet_01v8_lvt  12.5 bp  ai  g1}
+        {MI   pfet_01v8      16.5 p   vdd ai}
+        {MP   pfet_01v8      19.8 p   vdd p}
+        {MG   pfet_01v8_hvt  22.2 bp  vdd bp}
+        {MGC  pfet_01v8_lvt  29.0 bp  vdd vdd}
     }
-    set xreach [expr {$xout - abs($x0)}]
-    tier $tag $side $x0 28.0 $nmos $pmos \
-        {vss cm_ctl ib s p g1 bd} {ib s p g1 ai vdd bd out} \
-        {g1 3.5  ib 11.6  s 16.5  p 20.0  bd 23.6} \
-        [list n vss 33.5  p vdd 33.5  n cm_ctl -0.5  p ai 1.0  p out $xreach] 8.2
 
-    # The bleed drain reaches the output riser on the out line
-    via via2 [expr {$side * $xout}] $line($tag,p,out)
+    # g1 and ai set the inductor's Q, so their devices sit side by side and
+    # their lines stay short
+    tier $tag $side $x0 28.0 $nmos $pmos \
+        {vss cm_ctl ib s p g1 bp} {g1 s p bp ai vdd} \
+        {g1 10.5  bp 15.8  s 18.5  p 21.0} \
+        [list n vss 33.5  p vdd 33.5  n cm_ctl -0.5  n ib 20.0  p ai 1.0] 8.2
 
     # R_D from ai up to the output
     set head [expr {[dict get $size(load.RD) L] / 2.0 + 1.08}]
@@ -542,8 +539,8 @@ proc draw_load {tag side} {
     vwire m3 $xs $line($tag,n,vss) $yvss 0.4
     via via3 $xs $yvss
     via via2 $xs $line($tag,p,vdd)
-    vwire m3 $xs $line($tag,p,vdd) 58.0 0.4
-    via via3 $xs 58.0
+    vwire m3 $xs $line($tag,p,vdd) $yvdd 0.4
+    via via3 $xs $yvdd
 }
 
 # --------------------------------------------------------------------------
@@ -551,7 +548,7 @@ proc draw_load {tag side} {
 # --------------------------------------------------------------------------
 
 proc draw_cmfb {yrow1} {
-    global size line yvss
+    global size line yvss yvdd
 
     # Sense resistors as four horizontal rows: RS2B, RS1A, RS2A, RS1B
     set pitch [expr {[dict get $size(cmfb.RS) W] + 0.48}]
@@ -590,8 +587,8 @@ proc draw_cmfb {yrow1} {
     # substrate tie of that row stops
     set x0 32.2
     set nmos {
-        {M6 nfet_01v8     -14.5 ib      vss  ib}
-        {M5 nfet_01v8     -8.0  ib      vss  tail}
+        {M6 nfet_01v8     -11.0 ib      vss  ib}
+        {M5 nfet_01v8     -6.5  ib      vss  tail}
         {M1 nfet_01v8_lvt -2.0  vcm_ref tail x}
         {M2 nfet_01v8_lvt  2.5  sense   tail cm_amp}
     }
@@ -627,7 +624,7 @@ proc draw_cmfb {yrow1} {
     # so that its m4 column on the bottom plate faces loadp, away from the
     # cm_amp wire.
     set capsize $size(cmfb.CC)
-    set ycc [expr {56.8 - [dict get $capsize L] / 2.0}]
+    set ycc [expr {$yvdd - 1.2 - [dict get $capsize L] / 2.0}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
                   w [dict get $capsize W] l [dict get $capsize L]]
     place $cell cmfb.CC 0.0 $ycc h
@@ -648,8 +645,9 @@ proc draw_cmfb {yrow1} {
 # --------------------------------------------------------------------------
 
 proc build {outdir} {
-    global line size xout port_index ydrop yvss
+    global line size xout port_index ydrop yvss yvdd
     set port_index 0
+    set yvdd 55.5
     set xout [expr {[dict get $size(cmfb.RS) L] / 2.0 + 1.85}]
     snap internal
     cellname create rx_core
@@ -681,7 +679,7 @@ proc build {outdir} {
 
     # Rails
     hwire m4 $yvss -48.5 48.5 1.0
-    hwire m4 58.0 -48.5 48.5 1.0
+    hwire m4 $yvdd -48.5 48.5 1.0
 
     # Ports
     label_port gp       m2 0.0  38.2
@@ -695,7 +693,7 @@ proc build {outdir} {
     label_port ib_loadp m2 -33.5 $line(loadp,n,ib)
     label_port ib_loadn m2 33.5  $line(loadn,n,ib)
     label_port ib_cmfb  m2 24.7 $line(cmfb,n,ib)
-    label_port vdd      m4 0.0  58.0
+    label_port vdd      m4 0.0  $yvdd
     label_port vss      m4 -20.0 $yvss
 
     file mkdir $outdir

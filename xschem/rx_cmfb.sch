@@ -60,19 +60,19 @@ C {lab_pin.sym} 980 350 0 0 {name=l20 lab=x}
 C {lab_pin.sym} 1020 380 0 0 {name=l21 lab=cm_amp}
 C {lab_pin.sym} 1020 350 0 0 {name=l22 lab=vdd}
 T {mirror output} 1050 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 650 0 0 {name=M5 L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 650 0 0 {name=M5 L=0.5 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 620 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 980 650 0 0 {name=l24 lab=ib}
 C {lab_pin.sym} 1020 680 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 1020 650 0 0 {name=l26 lab=vss}
 T {tail, 50 uA, wide for saturation with vcm_ref 20 mV low at ss, 1.62 V, 100 C} 1050 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 650 0 0 {name=M6 L=1 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 650 0 0 {name=M6 L=0.5 W=12 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 620 0 0 {name=l27 lab=ib}
 C {lab_pin.sym} 380 650 0 0 {name=l28 lab=ib}
 C {lab_pin.sym} 420 680 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 420 650 0 0 {name=l30 lab=vss}
 T {diode for the 50 uA from rx_bias, matched to the tail} 450 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 500 0 0 {name=CC model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 500 0 0 {name=CC model=cap_mim_m3_1 W=18 L=14.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1620 470 0 0 {name=l31 lab=cm_amp}
 C {lab_pin.sym} 1620 530 0 0 {name=l32 lab=vss}
 T {0.5 pF dominant pole, about 100 MHz unity gain} 1670 490 0 0 0.2 0.2 {}
