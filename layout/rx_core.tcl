@@ -24,6 +24,7 @@ set size(load.MS)   {W 8     L 1       nf 2}
 set size(load.MG)   {W 10    L 0.18    nf 2}
 set size(load.MGC)  {W 10    L 5       nf 2}
 set size(load.MC)   {W 12    L 0.18    nf 1}
+set size(load.MCG)  {W 4     L 1       nf 1}
 set size(load.JR)   {W 2     L 1       nf 1}
 set size(load.MD)   {W 2     L 0.15    nf 1}
 set size(load.MN)   {W 1.5   L 0.15    nf 1}
@@ -499,6 +500,7 @@ proc draw_load {tag side} {
     global size line yvss yvdd xout
     set x0 [expr {$side * 13.5}]
     set nmos {
+        {MCG  nfet_01v8_lvt  3.8  g1     vss vss}
         {J1   nfet_01v8      6.5  cm_ctl vss g1}
         {MB   nfet_01v8_lvt  10.0 ib     vss ib}
         {MS   nfet_01v8_lvt  13.7 ib     vss bp}

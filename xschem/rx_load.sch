@@ -61,6 +61,12 @@ C {lab_pin.sym} 980 650 0 0 {name=l65 lab=bp}
 C {lab_pin.sym} 1020 680 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 1020 650 0 0 {name=l67 lab=vdd}
 T {MOS decoupling of M2 gate to vdd, lvt so it stays inverted} 1050 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 650 0 0 {name=MCG L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 620 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 1580 650 0 0 {name=l91 lab=g1}
+C {lab_pin.sym} 1620 680 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 1620 650 0 0 {name=l93 lab=vss}
+T {C1 trim, about 35 fF, lvt so it stays inverted at g1, sets L for the peaking with a short g1 wire} 1650 640 0 0 0.2 0.2 {}
 T {Bias-tracking injector} 1600 40 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 150 0 0 {name=MC L=0.18 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 120 0 0 {name=l24 lab=vdd}
