@@ -46,7 +46,7 @@ define most(a, b) (a + b + abs(a - b)) / 2
 * one's least margin over the swing is kept in a vector of the constants
 * plot, since each operating point opens a new plot.
 set names = ( loadp_m1 loadp_m2 loadp_j1 loadp_mb loadp_mc loadp_jr loadp_md loadp_mn loadp_mp loadp_mi loadp_jb loadp_mbd loadp_mbl loadn_m1 loadn_m2 loadn_j1 loadn_mb loadn_mc loadn_jr loadn_md loadn_mn loadn_mp loadn_mi loadn_jb loadn_mbd loadn_mbl pair_m1 pair_m2 pair_m3 cmfb_m1 cmfb_m2 cmfb_m3 cmfb_m4 cmfb_m5 step_m40 step_m46 step_m41 step_m42 )
-set paths = ( xloadp.xm1.msky130_fd_pr__pfet_01v8_hvt xloadp.xm2.msky130_fd_pr__pfet_01v8_lvt xloadp.xj1.msky130_fd_pr__nfet_01v8 xloadp.xmb.msky130_fd_pr__nfet_01v8_lvt xloadp.xmc.msky130_fd_pr__pfet_01v8_hvt xloadp.xjr.msky130_fd_pr__nfet_01v8_lvt xloadp.xmd.msky130_fd_pr__nfet_01v8 xloadp.xmn.msky130_fd_pr__nfet_01v8 xloadp.xmp.msky130_fd_pr__pfet_01v8 xloadp.xmi.msky130_fd_pr__pfet_01v8 xloadp.xjb.msky130_fd_pr__nfet_01v8_lvt xloadp.xmbd.msky130_fd_pr__pfet_01v8_lvt xloadp.xmbl.msky130_fd_pr__pfet_01v8_lvt xloadn.xm1.msky130_fd_pr__pfet_01v8_hvt xloadn.xm2.msky130_fd_pr__pfet_01v8_lvt xloadn.xj1.msky130_fd_pr__nfet_01v8 xloadn.xmb.msky130_fd_pr__nfet_01v8_lvt xloadn.xmc.msky130_fd_pr__pfet_01v8_hvt xloadn.xjr.msky130_fd_pr__nfet_01v8_lvt xloadn.xmd.msky130_fd_pr__nfet_01v8 xloadn.xmn.msky130_fd_pr__nfet_01v8 xloadn.xmp.msky130_fd_pr__pfet_01v8 xloadn.xmi.msky130_fd_pr__pfet_01v8 xloadn.xjb.msky130_fd_pr__nfet_01v8_lvt xloadn.xmbd.msky130_fd_pr__pfet_01v8_lvt xloadn.xmbl.msky130_fd_pr__pfet_01v8_lvt xpair.xm1.msky130_fd_pr__nfet_01v8_lvt xpair.xm2.msky130_fd_pr__nfet_01v8_lvt xpair.xm3.msky130_fd_pr__nfet_01v8 xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt xcmfb.xm3.msky130_fd_pr__pfet_01v8_lvt xcmfb.xm4.msky130_fd_pr__pfet_01v8_lvt xcmfb.xm5.msky130_fd_pr__nfet_01v8 xgate.xm40.msky130_fd_pr__nfet_01v8 xgate.xm46.msky130_fd_pr__nfet_01v8 xgate.xm41.msky130_fd_pr__nfet_01v8 xgate.xm42.msky130_fd_pr__nfet_01v8 )
+set paths = ( xloadp.xm1.msky130_fd_pr__pfet_01v8_hvt xloadp.xm2.msky130_fd_pr__pfet_01v8_lvt xloadp.xj1.msky130_fd_pr__nfet_01v8 xloadp.xmb.msky130_fd_pr__nfet_01v8_lvt xloadp.xmc.msky130_fd_pr__pfet_01v8_hvt xloadp.xjr.msky130_fd_pr__nfet_01v8_lvt xloadp.xmd.msky130_fd_pr__nfet_01v8 xloadp.xmn.msky130_fd_pr__nfet_01v8 xloadp.xmp.msky130_fd_pr__pfet_01v8 xloadp.xmi.msky130_fd_pr__pfet_01v8 xloadp.xjb.msky130_fd_pr__nfet_01v8_lvt xloadp.xmbd.msky130_fd_pr__pfet_01v8_lvt xloadp.xmbl.msky130_fd_pr__pfet_01v8_lvt xloadn.xm1.msky130_fd_pr__pfet_01v8_hvt xloadn.xm2.msky130_fd_pr__pfet_01v8_lvt xloadn.xj1.msky130_fd_pr__nfet_01v8 xloadn.xmb.msky130_fd_pr__nfet_01v8_lvt xloadn.xmc.msky130_fd_pr__pfet_01v8_hvt xloadn.xjr.msky130_fd_pr__nfet_01v8_lvt xloadn.xmd.msky130_fd_pr__nfet_01v8 xloadn.xmn.msky130_fd_pr__nfet_01v8 xloadn.xmp.msky130_fd_pr__pfet_01v8 xloadn.xmi.msky130_fd_pr__pfet_01v8 xloadn.xjb.msky130_fd_pr__nfet_01v8_lvt xloadn.xmbd.msky130_fd_pr__pfet_01v8_lvt xloadn.xmbl.msky130_fd_pr__pfet_01v8_lvt xpair.xm1.msky130_fd_pr__nfet_01v8_lvt xpair.xm2.msky130_fd_pr__nfet_01v8_lvt xpair.xm3.msky130_fd_pr__nfet_01v8 xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt xcmfb.xm2.msky130_fd_pr__nfet_01v8_lvt xcmfb.xm3.msky130_fd_pr__pfet_01v8_lvt xcmfb.xm4.msky130_fd_pr__pfet_01v8_lvt xcmfb.xm5.msky130_fd_pr__nfet_01v8 xgate.xm40.msky130_fd_pr__nfet_01v8 xgate.xm46.msky130_fd_pr__nfet_01v8 xgate.xm41.msky130_fd_pr__nfet_01v8_lvt xgate.xm42.msky130_fd_pr__nfet_01v8_lvt )
 setplot const
 let margins = vector(38) * 0 + 1e9
 set ai_lowest = 1e9

@@ -29,7 +29,7 @@ C {lab_pin.sym} 420 270 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 380 300 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 420 330 0 0 {name=l7 lab=gp}
 C {lab_pin.sym} 420 300 0 0 {name=l8 lab=vdd}
-T {small, its gate area costs more than it conducts at 1.0 V} 450 290 0 0 0.2 0.2 {}
+T {1 um: the native M1 keeps 220 ohm even at 1.26 V in and 1.62 V, wider costs bandwidth} 450 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1000 150 0 0 {name=M3 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 0 {name=l9 lab=gn}
 C {lab_pin.sym} 980 150 0 0 {name=l10 lab=enb}
@@ -91,209 +91,6 @@ C {lab_pin.sym} 980 1000 0 0 {name=l46 lab=neg_b}
 C {lab_pin.sym} 1020 1030 0 0 {name=l47 lab=gn}
 C {lab_pin.sym} 1020 1000 0 0 {name=l48 lab=vdd}
 T {same as M6} 1050 990 0 0 0.2 0.2 {}
-T {Ladder about vcm_ref, on only in test mode} 1600 40 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 150 0 0 {name=R1 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 120 0 0 {name=l201 lab=hi}
-C {lab_pin.sym} 1600 180 0 0 {name=l202 lab=vcm_ref}
-C {lab_pin.sym} 1580 150 0 0 {name=l203 lab=vss}
-T {unit of 2.1 kohm, four in parallel from hi to vcm_ref} 1650 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=R2 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 270 0 0 {name=l204 lab=hi}
-C {lab_pin.sym} 1600 330 0 0 {name=l205 lab=vcm_ref}
-C {lab_pin.sym} 1580 300 0 0 {name=l206 lab=vss}
-T {same as R1} 1650 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 450 0 0 {name=R3 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 420 0 0 {name=l207 lab=hi}
-C {lab_pin.sym} 1600 480 0 0 {name=l208 lab=vcm_ref}
-C {lab_pin.sym} 1580 450 0 0 {name=l209 lab=vss}
-T {same as R1} 1650 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=R4 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 570 0 0 {name=l210 lab=hi}
-C {lab_pin.sym} 1600 630 0 0 {name=l211 lab=vcm_ref}
-C {lab_pin.sym} 1580 600 0 0 {name=l212 lab=vss}
-T {same as R1} 1650 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 750 0 0 {name=R5 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 720 0 0 {name=l213 lab=vcm_ref}
-C {lab_pin.sym} 1600 780 0 0 {name=l214 lab=lo}
-C {lab_pin.sym} 1580 750 0 0 {name=l215 lab=vss}
-T {four in parallel from vcm_ref to lo, as R1 to R4} 1650 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=R6 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 870 0 0 {name=l216 lab=vcm_ref}
-C {lab_pin.sym} 1600 930 0 0 {name=l217 lab=lo}
-C {lab_pin.sym} 1580 900 0 0 {name=l218 lab=vss}
-T {same as R1} 1650 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1050 0 0 {name=R7 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 1020 0 0 {name=l219 lab=vcm_ref}
-C {lab_pin.sym} 1600 1080 0 0 {name=l220 lab=lo}
-C {lab_pin.sym} 1580 1050 0 0 {name=l221 lab=vss}
-T {same as R1} 1650 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=R8 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 1170 0 0 {name=l222 lab=vcm_ref}
-C {lab_pin.sym} 1600 1230 0 0 {name=l223 lab=lo}
-C {lab_pin.sym} 1580 1200 0 0 {name=l224 lab=vss}
-T {same as R1} 1650 1190 0 0 0.2 0.2 {}
-T {Reference resistor, same unit as the ladder} 2200 40 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 150 0 0 {name=R9 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 120 0 0 {name=l225 lab=sense}
-C {lab_pin.sym} 2200 180 0 0 {name=l226 lab=ref1}
-C {lab_pin.sym} 2180 150 0 0 {name=l227 lab=vss}
-T {ten units in series, so the step is vcm_ref / 20} 2250 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 300 0 0 {name=R10 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 270 0 0 {name=l228 lab=ref1}
-C {lab_pin.sym} 2200 330 0 0 {name=l229 lab=ref2}
-C {lab_pin.sym} 2180 300 0 0 {name=l230 lab=vss}
-T {same as R1, in series} 2250 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 450 0 0 {name=R11 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 420 0 0 {name=l231 lab=ref2}
-C {lab_pin.sym} 2200 480 0 0 {name=l232 lab=ref3}
-C {lab_pin.sym} 2180 450 0 0 {name=l233 lab=vss}
-T {same as R1, in series} 2250 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 600 0 0 {name=R12 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 570 0 0 {name=l234 lab=ref3}
-C {lab_pin.sym} 2200 630 0 0 {name=l235 lab=ref4}
-C {lab_pin.sym} 2180 600 0 0 {name=l236 lab=vss}
-T {same as R1, in series} 2250 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 750 0 0 {name=R13 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 720 0 0 {name=l237 lab=ref4}
-C {lab_pin.sym} 2200 780 0 0 {name=l238 lab=ref5}
-C {lab_pin.sym} 2180 750 0 0 {name=l239 lab=vss}
-T {same as R1, in series} 2250 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 900 0 0 {name=R14 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 870 0 0 {name=l240 lab=ref5}
-C {lab_pin.sym} 2200 930 0 0 {name=l241 lab=ref6}
-C {lab_pin.sym} 2180 900 0 0 {name=l242 lab=vss}
-T {same as R1, in series} 2250 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 1050 0 0 {name=R15 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 1020 0 0 {name=l243 lab=ref6}
-C {lab_pin.sym} 2200 1080 0 0 {name=l244 lab=ref7}
-C {lab_pin.sym} 2180 1050 0 0 {name=l245 lab=vss}
-T {same as R1, in series} 2250 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 1200 0 0 {name=R16 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 1170 0 0 {name=l246 lab=ref7}
-C {lab_pin.sym} 2200 1230 0 0 {name=l247 lab=ref8}
-C {lab_pin.sym} 2180 1200 0 0 {name=l248 lab=vss}
-T {same as R1, in series} 2250 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 1350 0 0 {name=R17 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 1320 0 0 {name=l249 lab=ref8}
-C {lab_pin.sym} 2200 1380 0 0 {name=l250 lab=ref9}
-C {lab_pin.sym} 2180 1350 0 0 {name=l251 lab=vss}
-T {same as R1, in series} 2250 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 1500 0 0 {name=R18 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2200 1470 0 0 {name=l252 lab=ref9}
-C {lab_pin.sym} 2200 1530 0 0 {name=l253 lab=vss}
-C {lab_pin.sym} 2180 1500 0 0 {name=l254 lab=vss}
-T {same as R1, in series} 2250 1490 0 0 0.2 0.2 {}
-T {Amplifier holding sense at vcm_ref} 4600 40 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 150 0 0 {name=M13 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 120 0 0 {name=l255 lab=ib}
-C {lab_pin.sym} 4580 150 0 0 {name=l256 lab=nd}
-C {lab_pin.sym} 4620 180 0 0 {name=l257 lab=vss}
-C {lab_pin.sym} 4620 150 0 0 {name=l258 lab=vss}
-T {ib diode, twice the rx_bias reference, so the tails run at a low V_DSsat} 4650 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 300 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4620 270 0 0 {name=l259 lab=ib}
-C {lab_pin.sym} 4580 300 0 0 {name=l260 lab=en}
-C {lab_pin.sym} 4620 330 0 0 {name=l261 lab=nd}
-C {lab_pin.sym} 4620 300 0 0 {name=l262 lab=vss}
-T {diode switch, no DC current, lvt for drive at ss_cold} 4650 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 450 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 420 0 0 {name=l263 lab=nd}
-C {lab_pin.sym} 4580 450 0 0 {name=l264 lab=enb}
-C {lab_pin.sym} 4620 480 0 0 {name=l265 lab=vss}
-C {lab_pin.sym} 4620 450 0 0 {name=l266 lab=vss}
-T {holds the tails off, so ib rises to vdd and draws nothing} 4650 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 600 0 0 {name=M40 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 570 0 0 {name=l267 lab=tail_a}
-C {lab_pin.sym} 4580 600 0 0 {name=l268 lab=nd}
-C {lab_pin.sym} 4620 630 0 0 {name=l269 lab=vss}
-C {lab_pin.sym} 4620 600 0 0 {name=l270 lab=vss}
-T {tail of M41, half of M13, wide for saturation at 1.62 V and 100 C} 4650 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 750 0 0 {name=M46 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 720 0 0 {name=l271 lab=tail_b}
-C {lab_pin.sym} 4580 750 0 0 {name=l272 lab=nd}
-C {lab_pin.sym} 4620 780 0 0 {name=l273 lab=vss}
-C {lab_pin.sym} 4620 750 0 0 {name=l274 lab=vss}
-T {tail of M42, same as M40} 4650 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 900 0 0 {name=M41 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 870 0 0 {name=l275 lab=mirror}
-C {lab_pin.sym} 4580 900 0 0 {name=l276 lab=sense}
-C {lab_pin.sym} 4620 930 0 0 {name=l277 lab=tail_a}
-C {lab_pin.sym} 4620 900 0 0 {name=l278 lab=vss}
-T {NMOS input, sense sits at 1.00 V} 4650 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4600 1050 0 0 {name=M42 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 1020 0 0 {name=l279 lab=pg}
-C {lab_pin.sym} 4580 1050 0 0 {name=l280 lab=vcm_ref}
-C {lab_pin.sym} 4620 1080 0 0 {name=l281 lab=tail_b}
-C {lab_pin.sym} 4620 1050 0 0 {name=l282 lab=vss}
-T {same as M41} 4650 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 1200 0 0 {name=R19 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4600 1170 0 0 {name=l283 lab=tail_a}
-C {lab_pin.sym} 4600 1230 0 0 {name=l284 lab=degen}
-C {lab_pin.sym} 4580 1200 0 0 {name=l285 lab=vss}
-T {splits the tails, see the note} 4650 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 4600 1350 0 0 {name=R20 W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 4600 1320 0 0 {name=l286 lab=degen}
-C {lab_pin.sym} 4600 1380 0 0 {name=l287 lab=tail_b}
-C {lab_pin.sym} 4580 1350 0 0 {name=l288 lab=vss}
-T {same as R19} 4650 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 1500 0 0 {name=M43 L=2 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4620 1470 0 0 {name=l289 lab=vdd}
-C {lab_pin.sym} 4580 1500 0 0 {name=l290 lab=mirror}
-C {lab_pin.sym} 4620 1530 0 0 {name=l291 lab=mirror}
-C {lab_pin.sym} 4620 1500 0 0 {name=l292 lab=vdd}
-T {mirror diode at the current density of M39, so no offset} 4650 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 1650 0 0 {name=M44 L=2 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4620 1620 0 0 {name=l293 lab=vdd}
-C {lab_pin.sym} 4580 1650 0 0 {name=l294 lab=mirror}
-C {lab_pin.sym} 4620 1680 0 0 {name=l295 lab=pg}
-C {lab_pin.sym} 4620 1650 0 0 {name=l296 lab=vdd}
-T {mirror output, same as M43} 4650 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 4600 1800 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 4620 1770 0 0 {name=l297 lab=vdd}
-C {lab_pin.sym} 4580 1800 0 0 {name=l298 lab=en}
-C {lab_pin.sym} 4620 1830 0 0 {name=l299 lab=pg}
-C {lab_pin.sym} 4620 1800 0 0 {name=l300 lab=vdd}
-T {holds pg at vdd in normal mode} 4650 1790 0 0 0.2 0.2 {}
-T {R19 and R20 lower the amplifier's gm about sixfold, so the loop crosses near 35 MHz,} 4600 1990 0 0 0.2 0.2 {}
-T {well below the pole at sense (21 kohm and its capacitance), with about 60 deg of margin.} 4600 2030 0 0 0.2 0.2 {}
-T {The tails still carry their whole current, so pg slews from vdd within about 20 ns.} 4600 2070 0 0 0.2 0.2 {}
-T {Mirrors into the ladder} 5200 40 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 150 0 0 {name=M39 L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5220 120 0 0 {name=l301 lab=vdd}
-C {lab_pin.sym} 5180 150 0 0 {name=l302 lab=pg}
-C {lab_pin.sym} 5220 180 0 0 {name=l303 lab=sense}
-C {lab_pin.sym} 5220 150 0 0 {name=l304 lab=vdd}
-T {master, carries vcm_ref over R9 to R18} 5250 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 300 0 0 {name=M19 L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5220 270 0 0 {name=l305 lab=vdd}
-C {lab_pin.sym} 5180 300 0 0 {name=l306 lab=pg}
-C {lab_pin.sym} 5220 330 0 0 {name=l307 lab=hi}
-C {lab_pin.sym} 5220 300 0 0 {name=l308 lab=vdd}
-T {ladder source, same as M39} 5250 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 450 0 0 {name=M17 L=2 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 5220 420 0 0 {name=l309 lab=vdd}
-C {lab_pin.sym} 5180 450 0 0 {name=l310 lab=pg}
-C {lab_pin.sym} 5220 480 0 0 {name=l311 lab=sink}
-C {lab_pin.sym} 5220 450 0 0 {name=l312 lab=vdd}
-T {same as M39, feeds the sink diode} 5250 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 600 0 0 {name=M18 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5220 570 0 0 {name=l313 lab=sink}
-C {lab_pin.sym} 5180 600 0 0 {name=l314 lab=sink}
-C {lab_pin.sym} 5220 630 0 0 {name=l315 lab=vss}
-C {lab_pin.sym} 5220 600 0 0 {name=l316 lab=vss}
-T {sink diode, same size as the rx_bias reference} 5250 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 750 0 0 {name=M16 L=2 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5220 720 0 0 {name=l317 lab=lo}
-C {lab_pin.sym} 5180 750 0 0 {name=l318 lab=sink}
-C {lab_pin.sym} 5220 780 0 0 {name=l319 lab=vss}
-C {lab_pin.sym} 5220 750 0 0 {name=l320 lab=vss}
-T {ladder sink, same as M18} 5250 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 5200 900 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 5220 870 0 0 {name=l321 lab=sink}
-C {lab_pin.sym} 5180 900 0 0 {name=l322 lab=enb}
-C {lab_pin.sym} 5220 930 0 0 {name=l323 lab=vss}
-C {lab_pin.sym} 5220 900 0 0 {name=l324 lab=vss}
-T {holds the sink off in normal mode} 5250 890 0 0 0.2 0.2 {}
 T {Gate control} 2800 40 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 150 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 120 0 0 {name=l87 lab=vdd}
@@ -403,3 +200,294 @@ T {same as M29} 4050 440 0 0 0.2 0.2 {}
 T {same as M29} 4050 590 0 0 0.2 0.2 {}
 T {neg driver, same as M31} 4050 740 0 0 0.2 0.2 {}
 T {same as M32} 4050 890 0 0 0.2 0.2 {}
+T {Ladder, on only in test mode} 1600 40 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 150 0 0 {name=M49 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 120 0 0 {name=l400 lab=btop}
+C {lab_pin.sym} 1580 150 0 0 {name=l401 lab=enb}
+C {lab_pin.sym} 1620 180 0 0 {name=l402 lab=vdd}
+C {lab_pin.sym} 1620 150 0 0 {name=l403 lab=vdd}
+T {opens the ladder string in normal mode, so hi and lo rest near gp and gn; its drop only moves mid} 1650 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 300 0 0 {name=R1 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 270 0 0 {name=l404 lab=btop}
+C {lab_pin.sym} 1600 330 0 0 {name=l405 lab=lb1}
+C {lab_pin.sym} 1580 300 0 0 {name=l406 lab=vss}
+T {unit of 2.1 kohm, 13.9 units from btop to hi, so mid sits 14.4 units below vdd as sense does} 1650 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 450 0 0 {name=R2 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 420 0 0 {name=l407 lab=lb1}
+C {lab_pin.sym} 1600 480 0 0 {name=l408 lab=lb2}
+C {lab_pin.sym} 1580 450 0 0 {name=l409 lab=vss}
+T {same as R1, in series to R13} 1650 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=R3 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 570 0 0 {name=l410 lab=lb2}
+C {lab_pin.sym} 1600 630 0 0 {name=l411 lab=lb3}
+C {lab_pin.sym} 1580 600 0 0 {name=l412 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 750 0 0 {name=R4 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 720 0 0 {name=l413 lab=lb3}
+C {lab_pin.sym} 1600 780 0 0 {name=l414 lab=lb4}
+C {lab_pin.sym} 1580 750 0 0 {name=l415 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 900 0 0 {name=R5 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 870 0 0 {name=l416 lab=lb4}
+C {lab_pin.sym} 1600 930 0 0 {name=l417 lab=lb5}
+C {lab_pin.sym} 1580 900 0 0 {name=l418 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 1050 0 0 {name=R6 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1020 0 0 {name=l419 lab=lb5}
+C {lab_pin.sym} 1600 1080 0 0 {name=l420 lab=lb6}
+C {lab_pin.sym} 1580 1050 0 0 {name=l421 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=R7 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1170 0 0 {name=l422 lab=lb6}
+C {lab_pin.sym} 1600 1230 0 0 {name=l423 lab=lb7}
+C {lab_pin.sym} 1580 1200 0 0 {name=l424 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 1350 0 0 {name=R8 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1320 0 0 {name=l425 lab=lb7}
+C {lab_pin.sym} 1600 1380 0 0 {name=l426 lab=lb8}
+C {lab_pin.sym} 1580 1350 0 0 {name=l427 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 1500 0 0 {name=R9 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1470 0 0 {name=l428 lab=lb8}
+C {lab_pin.sym} 1600 1530 0 0 {name=l429 lab=lb9}
+C {lab_pin.sym} 1580 1500 0 0 {name=l430 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 1650 0 0 {name=R10 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1620 0 0 {name=l431 lab=lb9}
+C {lab_pin.sym} 1600 1680 0 0 {name=l432 lab=lb10}
+C {lab_pin.sym} 1580 1650 0 0 {name=l433 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 1800 0 0 {name=R11 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1770 0 0 {name=l434 lab=lb10}
+C {lab_pin.sym} 1600 1830 0 0 {name=l435 lab=lb11}
+C {lab_pin.sym} 1580 1800 0 0 {name=l436 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 1950 0 0 {name=R12 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 1920 0 0 {name=l437 lab=lb11}
+C {lab_pin.sym} 1600 1980 0 0 {name=l438 lab=lb12}
+C {lab_pin.sym} 1580 1950 0 0 {name=l439 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 2100 0 0 {name=R13 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2070 0 0 {name=l440 lab=lb12}
+C {lab_pin.sym} 1600 2130 0 0 {name=l441 lab=lb13}
+C {lab_pin.sym} 1580 2100 0 0 {name=l442 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 2250 0 0 {name=R14 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2220 0 0 {name=l443 lab=lb13}
+C {lab_pin.sym} 1600 2280 0 0 {name=l444 lab=lb14}
+C {lab_pin.sym} 1580 2250 0 0 {name=l445 lab=vss}
+T {two in parallel, 0.5 unit} 1650 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 2400 0 0 {name=R15 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2370 0 0 {name=l446 lab=lb13}
+C {lab_pin.sym} 1600 2430 0 0 {name=l447 lab=lb14}
+C {lab_pin.sym} 1580 2400 0 0 {name=l448 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 2550 0 0 {name=R16 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2520 0 0 {name=l449 lab=lb14}
+C {lab_pin.sym} 1600 2580 0 0 {name=l450 lab=lb15x}
+C {lab_pin.sym} 1580 2550 0 0 {name=l451 lab=vss}
+T {0.4 unit: two in series beside two in parallel; hi + 0.4 unit is the tap for V_T near 1.8 steps} 1650 2540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 2700 0 0 {name=R17 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2670 0 0 {name=l452 lab=lb15x}
+C {lab_pin.sym} 1600 2730 0 0 {name=l453 lab=hi}
+C {lab_pin.sym} 1580 2700 0 0 {name=l454 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 2850 0 0 {name=R18 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2820 0 0 {name=l455 lab=lb14}
+C {lab_pin.sym} 1600 2880 0 0 {name=l456 lab=hi}
+C {lab_pin.sym} 1580 2850 0 0 {name=l457 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 3000 0 0 {name=R19 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2970 0 0 {name=l458 lab=lb14}
+C {lab_pin.sym} 1600 3030 0 0 {name=l459 lab=hi}
+C {lab_pin.sym} 1580 3000 0 0 {name=l460 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 3150 0 0 {name=R20 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 3120 0 0 {name=l461 lab=hi}
+C {lab_pin.sym} 1600 3180 0 0 {name=l462 lab=mid}
+C {lab_pin.sym} 1580 3150 0 0 {name=l463 lab=vss}
+T {0.5 unit from hi to mid, 25 mV at I = V_CM / 14.4 units} 1650 3140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 3300 0 0 {name=R21 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 3270 0 0 {name=l464 lab=hi}
+C {lab_pin.sym} 1600 3330 0 0 {name=l465 lab=mid}
+C {lab_pin.sym} 1580 3300 0 0 {name=l466 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 3450 0 0 {name=R22 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 3420 0 0 {name=l467 lab=mid}
+C {lab_pin.sym} 1600 3480 0 0 {name=l468 lab=lo}
+C {lab_pin.sym} 1580 3450 0 0 {name=l469 lab=vss}
+T {0.5 unit from mid to lo, so hi - lo = (vdd - vcm_ref) / 14.4} 1650 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 3600 0 0 {name=R23 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 3570 0 0 {name=l470 lab=mid}
+C {lab_pin.sym} 1600 3630 0 0 {name=l471 lab=lo}
+C {lab_pin.sym} 1580 3600 0 0 {name=l472 lab=vss}
+T {Reference string from vdd to sense} 2200 40 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 150 0 0 {name=R24 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 120 0 0 {name=l473 lab=vdd}
+C {lab_pin.sym} 2200 180 0 0 {name=l474 lab=ra1}
+C {lab_pin.sym} 2180 150 0 0 {name=l475 lab=vss}
+T {same unit as the ladder, 14.4 units in all, so the resistor corner cancels} 2250 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 300 0 0 {name=R25 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 270 0 0 {name=l476 lab=ra1}
+C {lab_pin.sym} 2200 330 0 0 {name=l477 lab=ra2}
+C {lab_pin.sym} 2180 300 0 0 {name=l478 lab=vss}
+T {same as R24, in series to R37} 2250 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 450 0 0 {name=R26 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 420 0 0 {name=l479 lab=ra2}
+C {lab_pin.sym} 2200 480 0 0 {name=l480 lab=ra3}
+C {lab_pin.sym} 2180 450 0 0 {name=l481 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 600 0 0 {name=R27 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 570 0 0 {name=l482 lab=ra3}
+C {lab_pin.sym} 2200 630 0 0 {name=l483 lab=ra4}
+C {lab_pin.sym} 2180 600 0 0 {name=l484 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 750 0 0 {name=R28 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 720 0 0 {name=l485 lab=ra4}
+C {lab_pin.sym} 2200 780 0 0 {name=l486 lab=ra5}
+C {lab_pin.sym} 2180 750 0 0 {name=l487 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 900 0 0 {name=R29 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 870 0 0 {name=l488 lab=ra5}
+C {lab_pin.sym} 2200 930 0 0 {name=l489 lab=ra6}
+C {lab_pin.sym} 2180 900 0 0 {name=l490 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 1050 0 0 {name=R30 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 1020 0 0 {name=l491 lab=ra6}
+C {lab_pin.sym} 2200 1080 0 0 {name=l492 lab=ra7}
+C {lab_pin.sym} 2180 1050 0 0 {name=l493 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 1200 0 0 {name=R31 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 1170 0 0 {name=l494 lab=ra7}
+C {lab_pin.sym} 2200 1230 0 0 {name=l495 lab=ra8}
+C {lab_pin.sym} 2180 1200 0 0 {name=l496 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 1350 0 0 {name=R32 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 1320 0 0 {name=l497 lab=ra8}
+C {lab_pin.sym} 2200 1380 0 0 {name=l498 lab=ra9}
+C {lab_pin.sym} 2180 1350 0 0 {name=l499 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 1500 0 0 {name=R33 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 1470 0 0 {name=l500 lab=ra9}
+C {lab_pin.sym} 2200 1530 0 0 {name=l501 lab=ra10}
+C {lab_pin.sym} 2180 1500 0 0 {name=l502 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 1650 0 0 {name=R34 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 1620 0 0 {name=l503 lab=ra10}
+C {lab_pin.sym} 2200 1680 0 0 {name=l504 lab=ra11}
+C {lab_pin.sym} 2180 1650 0 0 {name=l505 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 1800 0 0 {name=R35 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 1770 0 0 {name=l506 lab=ra11}
+C {lab_pin.sym} 2200 1830 0 0 {name=l507 lab=ra12}
+C {lab_pin.sym} 2180 1800 0 0 {name=l508 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 1950 0 0 {name=R36 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 1920 0 0 {name=l509 lab=ra12}
+C {lab_pin.sym} 2200 1980 0 0 {name=l510 lab=ra13}
+C {lab_pin.sym} 2180 1950 0 0 {name=l511 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 2100 0 0 {name=R37 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 2070 0 0 {name=l512 lab=ra13}
+C {lab_pin.sym} 2200 2130 0 0 {name=l513 lab=ra14}
+C {lab_pin.sym} 2180 2100 0 0 {name=l514 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 2250 0 0 {name=R38 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 2220 0 0 {name=l515 lab=ra14}
+C {lab_pin.sym} 2200 2280 0 0 {name=l516 lab=ra15x}
+C {lab_pin.sym} 2180 2250 0 0 {name=l517 lab=vss}
+T {0.4 unit as R16 to R19, makes the string exactly 14.4 units} 2250 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 2400 0 0 {name=R39 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 2370 0 0 {name=l518 lab=ra15x}
+C {lab_pin.sym} 2200 2430 0 0 {name=l519 lab=sense}
+C {lab_pin.sym} 2180 2400 0 0 {name=l520 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 2550 0 0 {name=R40 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 2520 0 0 {name=l521 lab=ra14}
+C {lab_pin.sym} 2200 2580 0 0 {name=l522 lab=sense}
+C {lab_pin.sym} 2180 2550 0 0 {name=l523 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2200 2700 0 0 {name=R41 W=1.41 L=8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 2670 0 0 {name=l524 lab=ra14}
+C {lab_pin.sym} 2200 2730 0 0 {name=l525 lab=sense}
+C {lab_pin.sym} 2180 2700 0 0 {name=l526 lab=vss}
+T {Amplifier holding sense at vcm_ref} 4600 40 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 150 0 0 {name=M13 L=2 W=64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 120 0 0 {name=l527 lab=ib}
+C {lab_pin.sym} 4580 150 0 0 {name=l528 lab=nd}
+C {lab_pin.sym} 4620 180 0 0 {name=l529 lab=vss}
+C {lab_pin.sym} 4620 150 0 0 {name=l530 lab=vss}
+T {ib diode, twice each tail, wide with M40 and M46 for a low V_DSsat} 4650 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 300 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 270 0 0 {name=l531 lab=ib}
+C {lab_pin.sym} 4580 300 0 0 {name=l532 lab=en}
+C {lab_pin.sym} 4620 330 0 0 {name=l533 lab=nd}
+C {lab_pin.sym} 4620 300 0 0 {name=l534 lab=vss}
+T {diode switch, no DC current, lvt for drive at ss_cold} 4650 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 450 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 420 0 0 {name=l535 lab=nd}
+C {lab_pin.sym} 4580 450 0 0 {name=l536 lab=enb}
+C {lab_pin.sym} 4620 480 0 0 {name=l537 lab=vss}
+C {lab_pin.sym} 4620 450 0 0 {name=l538 lab=vss}
+T {holds the tails off, so ib rises to vdd and draws nothing} 4650 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 600 0 0 {name=M40 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 570 0 0 {name=l539 lab=tail_a}
+C {lab_pin.sym} 4580 600 0 0 {name=l540 lab=nd}
+C {lab_pin.sym} 4620 630 0 0 {name=l541 lab=vss}
+C {lab_pin.sym} 4620 600 0 0 {name=l542 lab=vss}
+T {tail of M41, half of M13, 32 um keeps 50 mV over saturation with vcm_ref at 0.85 V} 4650 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 750 0 0 {name=M46 L=2 W=32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 720 0 0 {name=l543 lab=tail_b}
+C {lab_pin.sym} 4580 750 0 0 {name=l544 lab=nd}
+C {lab_pin.sym} 4620 780 0 0 {name=l545 lab=vss}
+C {lab_pin.sym} 4620 750 0 0 {name=l546 lab=vss}
+T {tail of M42, same as M40} 4650 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 900 0 0 {name=M41 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 870 0 0 {name=l547 lab=mirror}
+C {lab_pin.sym} 4580 900 0 0 {name=l548 lab=vcm_ref}
+C {lab_pin.sym} 4620 930 0 0 {name=l549 lab=tail_a}
+C {lab_pin.sym} 4620 900 0 0 {name=l550 lab=vss}
+T {lvt input, its low V_GS leaves the tail room at 0.85 V} 4650 890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 1050 0 0 {name=M42 L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 1020 0 0 {name=l551 lab=pg}
+C {lab_pin.sym} 4580 1050 0 0 {name=l552 lab=sense}
+C {lab_pin.sym} 4620 1080 0 0 {name=l553 lab=tail_b}
+C {lab_pin.sym} 4620 1050 0 0 {name=l554 lab=vss}
+T {same as M41; sense is on this side because the sinks invert once more} 4650 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4600 1200 0 0 {name=R42 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4600 1170 0 0 {name=l555 lab=tail_a}
+C {lab_pin.sym} 4600 1230 0 0 {name=l556 lab=degen}
+C {lab_pin.sym} 4580 1200 0 0 {name=l557 lab=vss}
+T {splits the tails, see the note} 4650 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4600 1350 0 0 {name=R43 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4600 1320 0 0 {name=l558 lab=degen}
+C {lab_pin.sym} 4600 1380 0 0 {name=l559 lab=tail_b}
+C {lab_pin.sym} 4580 1350 0 0 {name=l560 lab=vss}
+T {same as R42} 4650 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 1500 0 0 {name=M43 L=2 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 1470 0 0 {name=l561 lab=mirror}
+C {lab_pin.sym} 4580 1500 0 0 {name=l562 lab=mirror}
+C {lab_pin.sym} 4620 1530 0 0 {name=l563 lab=vdd}
+C {lab_pin.sym} 4620 1500 0 0 {name=l564 lab=vdd}
+T {mirror diode at the current density of M17, so pg rests at the mirror's level} 4650 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 1650 0 0 {name=M44 L=2 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 1620 0 0 {name=l565 lab=pg}
+C {lab_pin.sym} 4580 1650 0 0 {name=l566 lab=mirror}
+C {lab_pin.sym} 4620 1680 0 0 {name=l567 lab=vdd}
+C {lab_pin.sym} 4620 1650 0 0 {name=l568 lab=vdd}
+T {mirror output, same as M43} 4650 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4600 1800 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4620 1770 0 0 {name=l569 lab=pg}
+C {lab_pin.sym} 4580 1800 0 0 {name=l570 lab=en}
+C {lab_pin.sym} 4620 1830 0 0 {name=l571 lab=vdd}
+C {lab_pin.sym} 4620 1800 0 0 {name=l572 lab=vdd}
+T {holds pg at vdd in normal mode} 4650 1790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 1950 0 0 {name=M48 L=5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4620 1920 0 0 {name=l573 lab=vdd}
+C {lab_pin.sym} 4580 1950 0 0 {name=l574 lab=pg}
+C {lab_pin.sym} 4620 1980 0 0 {name=l575 lab=vdd}
+C {lab_pin.sym} 4620 1950 0 0 {name=l576 lab=vdd}
+T {compensation, about 0.8 pF once inverted; near cut-off while pg starts from vdd, so pg slews fast} 4650 1940 0 0 0.2 0.2 {}
+T {R42 and R43 lower the amplifier's gm, and M48 sets the dominant pole at pg. The loop} 4600 2140 0 0 0.2 0.2 {}
+T {crosses near 13 to 19 MHz with about 70 deg of margin, below the pole at sense (30 kohm).} 4600 2180 0 0 0.2 0.2 {}
+T {Sinks} 5200 40 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5200 150 0 0 {name=M17 L=2 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5220 120 0 0 {name=l577 lab=sink}
+C {lab_pin.sym} 5180 150 0 0 {name=l578 lab=pg}
+C {lab_pin.sym} 5220 180 0 0 {name=l579 lab=vdd}
+C {lab_pin.sym} 5220 150 0 0 {name=l580 lab=vdd}
+T {driver, half of M43 at half its current, so pg sits at the mirror's level} 5250 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 300 0 0 {name=M18 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 270 0 0 {name=l581 lab=sink}
+C {lab_pin.sym} 5180 300 0 0 {name=l582 lab=sink}
+C {lab_pin.sym} 5220 330 0 0 {name=l583 lab=vss}
+C {lab_pin.sym} 5220 300 0 0 {name=l584 lab=vss}
+T {sink diode at half the current of M47} 5250 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 450 0 0 {name=M47 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 420 0 0 {name=l585 lab=sense}
+C {lab_pin.sym} 5180 450 0 0 {name=l586 lab=sink}
+C {lab_pin.sym} 5220 480 0 0 {name=l587 lab=vss}
+C {lab_pin.sym} 5220 450 0 0 {name=l588 lab=vss}
+T {reference sink, carries (vdd - vcm_ref) / 14.4 units out of sense} 5250 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 600 0 0 {name=M16 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 570 0 0 {name=l589 lab=lo}
+C {lab_pin.sym} 5180 600 0 0 {name=l590 lab=sink}
+C {lab_pin.sym} 5220 630 0 0 {name=l591 lab=vss}
+C {lab_pin.sym} 5220 600 0 0 {name=l592 lab=vss}
+T {ladder sink, same as M47; its drain sits 25 mV from that of M47} 5250 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5200 750 0 0 {name=M45 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5220 720 0 0 {name=l593 lab=sink}
+C {lab_pin.sym} 5180 750 0 0 {name=l594 lab=enb}
+C {lab_pin.sym} 5220 780 0 0 {name=l595 lab=vss}
+C {lab_pin.sym} 5220 750 0 0 {name=l596 lab=vss}
+T {holds the sinks off in normal mode} 5250 740 0 0 0.2 0.2 {}
