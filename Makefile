@@ -135,8 +135,8 @@ BENCHES := ac eye cmfb step startup selftest power offset hd3 loadq headroom tes
 tt: all
 	signoff sim signoff/rx_gain.toml $(BENCHES) --corner tt --samples 0
 
-# Each block's shortest bench at the crossings of tb/crossings.toml
-CROSSINGS        := ss_hot_rlow ff_cold_rhigh ff_hot_low_supply
+# Each block's shortest bench at the crossings of tb/crossings.toml, and at the supply ends at tt
+CROSSINGS        := ss_hot_rlow ff_cold_rhigh ff_hot_low_supply tt_low_supply tt_high_supply
 CROSSING_BENCHES := ac loadq headroom test_step cmfb startup selftest
 
 # A missed row at one crossing still lets the others run
