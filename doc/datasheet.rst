@@ -16,13 +16,17 @@ inductor. A bias-tracking branch holds the inductor's transconductance as the
 signal current swings, so the loads act as constant-Q inductors and the stage
 peaks like a shunt-peaked amplifier with no coil on the die. A common-mode
 loop holds the output common mode at vcm_ref, which is also the input common
-mode, so stages cascade at 1.62 V. The inductor's common-source device is an
-hvt PMOS and a 50 uA bleed from vdd into each output carries part of the side
-current, so every load device stays in saturation from 1.62 to 1.98 V.
+mode, so stages cascade at 1.62 V. vcm_ref hangs V_CM = 0.72 V below vdd,
+as is usual for links whose common mode is taken from the supply, so the
+loads see the same room at both ends of the supply. The inductor's
+common-source device is a standard-Vt PMOS at 0.18 um and its common-gate
+device takes its gate from a PMOS diode referred to vdd, so every load
+device stays in saturation and the gyrator's current holds from 1.62 to
+1.98 V.
 
 A self-test path isolates the input, applies differential steps of +50 mV
-and -50 mV (vcm_ref / 20, set by a resistor ratio), and reads the sign of the
-output with a StrongARM comparator. A small sequencer runs the test from
+and -50 mV ((vdd - vcm_ref) / 14.4, set by a resistor ratio), and reads the
+sign of the output with a StrongARM comparator. A small sequencer runs the test from
 test_start and reports on test_pass.
 
 The blocks are shown in the following diagram. rx_bias feeds every analog
@@ -60,7 +64,7 @@ Pin        Type        Level               Function
 vdd, vss   supply      1.62 to 1.98 V      one supply for the analog blocks and the logic
 inp, inn   analog in   vcm_ref +/- 50 mV   signal input from the channel
 outp, outn analog out  common mode vcm_ref drives the next stage and the comparator
-vcm_ref    analog in   vdd - V_CM          common-mode target, drives gates and the ladder only
+vcm_ref    analog in   vdd - V_CM          common-mode target, drives gates only
 iref       analog in   50 uA into the pin  reference current, sourced from vdd
 clk        digital in  50 MHz, test only   comparator and sequencer clock
 rst_n      digital in  low resets          asynchronous reset of every flip-flop

@@ -249,7 +249,9 @@ was drawn.
        mirrors of that current feed a ladder of the same unit, four in
        parallel a side, so the step is vcm_ref / 20 and the resistors'
        spread cancels. The step now lies within 50.4 to 50.6 mV at the four
-       corners and the three crossings (test_step on the schematic).
+       corners and the three crossings (test_step on the schematic). With
+       vcm_ref referred to vdd, the string runs from vdd to vcm_ref and the
+       step is (vdd - vcm_ref) / 14.4, 49.9 to 50.1 mV.
      - test_step_pos and test_step_neg at every corner
    * - R-3
      - realism
@@ -409,9 +411,10 @@ was eased.
        vcm_ref.
      - test_step_pos and test_step_neg at every corner; load_headroom at the
        four corners and at ff, 1.98 V, 100 C; load_q_spread; load_q_least;
-       the binding rows at every corner. vcm_ref stays at 1.00 V, and
-       load_headroom reads the CMFB and step amplifiers, whose tails were
-       widened (design failure note 1.11).
+       the binding rows at every corner. load_headroom reads the CMFB and
+       step amplifiers, whose tails were widened (design failure note 1.11).
+       Once vcm_ref was referred to vdd, the step became a ratio of
+       vdd - vcm_ref (row R-2).
    * - DR-19
      - blocks rows
      - With G_T at 6 dB, V_T is 100.6 mV against the least good output step of
@@ -448,3 +451,132 @@ was eased.
      - The new Q bar is named load_q_least, and the three locked corner files
        join the lock before the drawing of the test path and bias starts.
      - the row name load_q_least, and the lock check of each configuration
+
+7. Review of the second load
+============================
+
+The second load and the redrawn core were read as netlists, extraction,
+layout and waveforms, and CI was run on a clean clone. The findings below
+were repaired by the third load revision. Its figures come from
+``signoff run signoff/rx_gain.toml`` of 2026-12-23 on the extracted core,
+unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R-12
+     - margin
+     - Against the first load, the eye at ss_hot fell from 44.7 to 42.7 %,
+       the settling at ss_cold rose from 436 to 606 ps and the power at tt
+       from 4.69 to 5.05 mW.
+     - vcm_ref referred to vdd, the bleed removed, and C1 trimmed at g1
+       for the peaking (design failure notes 1.13 and 1.15).
+     - eye 46.1 % at ss_hot, power 3.76 mW at tt, settling 482 ps at
+       ss_cold and 490 ps at ss_hot. The settling stays above the first
+       load's 436 ps, and the eye under its aim of 50 %.
+   * - R-13
+     - design
+     - On the extracted core the load's Q at ss_cold was 0.31 to 0.81 over
+       the swing (spread 2.63), because the wiring at g1, ai and the
+       injector mirror's gate brought the self-resonance towards 900 MHz.
+     - A standard-Vt M1 and MC at 0.18 um, with less gate capacitance, and
+       g1 and ai kept short in the layout.
+     - load_q_least and load_q_spread at every corner: Q 1.44 to 1.83,
+       spread 1.21 or less. The self-resonance is 2.75 GHz at ss_cold
+       (schematic with the extracted wiring added).
+   * - R-14
+     - design
+     - The tracking branch lowered the Q spread at ss_hot only, and raised
+       it at ss_cold.
+     - loadq_tracking prints the ratio of the spread without the branch to
+       the spread with it. The aim of 1.2 is not met and the datasheet says
+       so: with the tracking gain near 0.2 the branch mainly raises Q.
+     - load_q_tracking_gain, 0.96 to 0.98 at the four corners (schematic)
+   * - R-15
+     - margin
+     - The least margins were M1 +9 mV at ss_hot, M1 +19 and MC +13 mV at
+       ff, 1.62 V, 100 C, and M2 +20 mV at ff, 1.98 V, 100 C, against an aim
+       of 50 mV.
+     - The window no longer holds the supply range (design failure note
+       1.13).
+     - load_headroom, least 68.5 mV (the pair's tail at ss_cold), every
+       load device 113 mV or more; load_headroom_ff_hot 131.8 mV
+   * - R-16
+     - robustness
+     - An operating point of loadq that lands on a second solution reads a
+       wrong Q without failing.
+     - loadq prints the output common mode's error at each step and prints
+       no Q where it exceeds 20 mV.
+     - loadq at every corner, errors of 10 mV or less; startup at every
+       corner, 7.7 mV or less
+
+8. Review of the supply-referred common mode plan
+=================================================
+
+The plan to refer vcm_ref to vdd was read against the specification, the
+schematics and benches as built, the kit's model cards and an exploration
+on a copy of the project. Nothing was simulated in the review itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-22
+     - blocks rows
+     - M2's gate sat on the NMOS diode MB, a voltage above vss, so with ai
+       following vdd the gyrator's current followed vdd too (7.03 mW at tt
+       and 16.6 mW at ff_cold on a copy), and M1 left saturation at ff,
+       1.98 V, 100 C.
+     - M2's gate hangs from vdd on the hvt diode MG, fed 50 uA from ib by
+       the sink MS. J1 is 6/1 um so that cm_ctl sits near 1 V, inside the
+       CMFB amplifier's range at both supply ends.
+     - power 3.76 mW at tt; headroom prints M2's current (95 to 158 uA) and
+       cm_ctl (0.97 to 1.06 V) at the four corners and at ff, 1.98 V, 100 C
+   * - DR-23
+     - blocks rows
+     - A link partner at 1.98 V (common mode 1.26 V) driving this stage at
+       1.62 V was expected to leave the native pass gate with little drive
+       and the bandwidth under 900 MHz.
+     - The datasheet gives the input's common-mode range and the rule for
+       a partner on another die. The pass gate's PMOS stays at 1 um: the
+       kit's native device keeps near 220 ohm at 1.26 V in and ss_cold, so
+       the range is set by the gain at ff, 1.98 V, 100 C, and a wider PMOS
+       costs 3 % of bandwidth at tt (doc/records/testgate_supply.rst).
+     - ``make input-cm`` (ac and eye at vcm_ref +/- 50 mV at ss_cold and
+       ff, 1.98 V, 100 C, and the partner case), recorded in
+       doc/records/input_cm.rst
+   * - DR-24
+     - blocks rows
+     - The pair's tail could not keep saturation with a V_CM of 0.80 V and
+       50 mV of tolerance at ss_cold, 1.62 V.
+     - V_CM is 0.72 V +/- 20 mV between its bounds (0.67 and 0.756 V), and
+       the tails are sized for the input 50 mV under a vcm_ref 20 mV low.
+     - load_headroom at every corner; the headroom deck at the low end of
+       the range (pair's tail +13 mV, CMFB tail +76 mV, step amplifier
+       +137 mV), doc/load_window.rst section 5
+   * - DR-25
+     - realism
+     - A bench source between vdd and vcm_ref drove vcm_ref and the inputs
+       below vss during the supply ramp.
+     - The startup bench holds vcm_ref and the inputs at 0 V until vdd
+       passes V_CM, then follows vdd - V_CM, and the tester applies vcm_ref
+       and the inputs once vdd has settled.
+     - startup at every corner, 7.7 mV or less
+   * - DR-26
+     - blocks rows
+     - An lvt M1 leaves M2 near 70 mV in triode at ff, 1.98 V, 100 C.
+     - M1 and MC are standard Vt at 0.18 um. The condition that holds is
+       V_th1 + V_ov1 - (vdd - ai) >= V_SDsat2, which 0.15 um fails
+       (-86 mV) and 0.18 um meets.
+     - load_m2_headroom_ff_hot, 131.8 mV

@@ -170,6 +170,60 @@ smaller gyrator current) raises the eye by about 1.2 points for each 40 fF
 at g1 but lowers Q at ss_cold further (section 6 of the record), so it was
 not taken.
 
+1.13 Load window bound to the supply range
+-----------------------------------------
+
+With vcm_ref fixed at 1.00 V, ai was fixed too, so vdd - ai carried the
+whole 0.36 V supply range. The second load kept M1 at +9 mV at ss_hot and M2
+at +20 mV at ff, 1.98 V, 100 C, and the gyrator current that would have
+raised Q at ss_cold put M1 into triode at ss_hot (0.31 on the extracted core
+at ss_cold). vcm_ref is now vdd - 0.72 V, so vdd - ai is V_CM less the R_D
+drop at every supply (0.41 to 0.45 V on the schematic leaves). Moving
+vcm_ref alone, with M2's gate still on the NMOS diode MB, let the gyrator
+current follow vdd (7.0 mW at tt, 16.6 mW at ff_cold) and put M1 52 mV and
+MC 129 mV into triode at ff, 1.98 V, 100 C. M2's gate now hangs from vdd on
+the hvt diode MG, which carries 50 uA from ib, so M2 carries 95 to 158 uA
+over the corners (headroom bench).
+
+1.14 Third load, choice between two candidates
+----------------------------------------------
+
+Two candidates were designed on copies of the project, with the wiring of
+the second drawn core added to the schematic (doc/records/load_third_a.rst
+and doc/records/load_third_b.rst). Candidate A kept the hvt M1 (72/0.35 um)
+and held M2's gate with an lvt diode and a series res_high_po. It gave the
+better eye (57.4 % at ss_hot) and settling (225 ps at ss_cold) on that
+model, but its inductor resonates at 1.84 GHz at ss_cold, under the 2.5 GHz
+that the load must keep, and no attempt of it passed 2.23 GHz without
+6.3 mW at tt. Candidate B (standard-Vt M1 at 0.18 um, hvt gate diode, no
+bleed, tracking gain near 0.2) resonates at 2.80 GHz there with Q of 2.05 or
+more, and was kept for that reason.
+
+1.15 Peaking lost with a short g1
+---------------------------------
+
+The core redrawn for the third load kept g1 short: 17 fF of wiring against
+the 33 fF of the second core. C1 at g1 sets L, so the extracted core peaked
+less than the schematic with the old wiring: the bandwidth at ss_hot was
+1280 MHz against 1944 MHz, the settling at ss_hot 564 ps against 293 ps,
+and the eye at ss_hot 43.2 %, under the 44.7 % of the first load
+(`signoff sim` of 2026-12-23). A 4/1 um lvt MOS capacitor MCG from g1 to vss
+(about 35 fF) restores it on the extraction: 1487 MHz, 490 ps and 46.1 %.
+The self-resonance with it and the new wiring stays at 2.75 GHz at ss_cold
+(schematic with the extracted wiring added).
+
+1.16 Tails at the lowest input common mode
+------------------------------------------
+
+With vcm_ref at 0.90 V at 1.62 V, and the input 30 mV under a vcm_ref that
+is itself 20 mV low, the pair's tail (72/0.5 um) fell 71 mV and the CMFB
+tail (8/1 um) 6 mV into triode at ss_hot, and the step amplifier's tails
+24 mV (headroom bench with the sources moved, a copy of the deck). The tail
+is now 216/0.35 um with its diode at 12/0.35 um (+71 mV at the four corners
+at the nominal common mode), the CMFB tail 12/0.5 um (+89 mV at ss_hot),
+and the step amplifier was rebuilt with lvt inputs and 32/2 um tails
+(+111 mV with vcm_ref at 0.85 V, doc/records/testgate_supply.rst).
+
 2. Benches
 ==========
 

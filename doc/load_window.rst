@@ -105,3 +105,63 @@ revision's mirror uses standard-Vt devices at L 0.15 um, and every device
 stays in saturation, so Q stays between 1.01 and 2.0 over the swing at every
 corner on the schematic. The gyrator's current, set by M2's gate bias MB,
 trades Q at ss_cold against M1's margin at ss_hot, and MB is kept at 8 um.
+
+5. Window with vcm_ref referred to vdd
+--------------------------------------
+
+vcm_ref is vdd - V_CM, so vdd - ai is V_CM less the R_D drop at every
+supply, and the 0.36 V supply range leaves the window. Only process,
+temperature and the resistor corner remain. V_CM has two bounds:
+
+* The load sets the floor. vdd - ai must exceed the saturation voltage of
+  M1 and of the injector MI by the aim of 50 mV at ss_hot, where the R_D
+  drop is largest against M1's need. M1's margin moves by about 1.65 mV for
+  each mV of V_CM, and is 102 mV at V_CM = 0.70 V, so the floor is near
+  0.67 V for 50 mV and 0.64 V for none.
+* The pair's tail sets the ceiling at ss_cold and ss_hot and 1.62 V, with
+  the input at the low end of its range. The tail's margin falls by about
+  0.8 mV for each mV of input common mode. With the tail at 216/0.35 um and
+  the input 50 mV under vcm_ref, it is 45, 29 and 13 mV at V_CM = 0.70, 0.72
+  and 0.74 V at ss_cold (47, 31 and 15 mV at ss_hot), so the ceiling is near
+  0.756 V.
+
+V_CM is therefore 0.72 V with a tolerance of 20 mV, and the input's
+common-mode range is vcm_ref +/- 50 mV. The figures above come from the
+headroom deck on the schematic leaves (a copy with V_CM and the sources
+moved, runs of 2026-12-23), with the third load.
+
+The operating point of one load at the middle of the swing is given in the
+following table, from the headroom bench on the schematic leaves in the
+sign-off configuration (runs of 2026-12-23). Voltages are in V, currents in
+uA and margins over saturation in mV, the margins the least over the nine
+steps and both loads. The self-resonance f_sr and L at 900 MHz are those of
+the inductor alone at ai, from the loadq deck on the schematic with the
+wiring of the third drawn core added (17 fF at g1, 27 fF at ai, 11 fF at p).
+Q is from loadq on the extracted core in `signoff run` of 2026-12-23.
+
+   ==================  =====  ======  ======  ===  ===  ===  ===  ===  =====  ======  =====  =========
+   Corner              ai     vdd-ai  I_side  M1   M2   J1   MC   MI   I_M2   cm_ctl  L, nH  f_sr, GHz
+   ==================  =====  ======  ======  ===  ===  ===  ===  ===  =====  ======  =====  =========
+   tt                  1.370  0.430   436     156  386  326  484  274  145    1.04    28.9   3.00
+   ss_cold             1.185  0.435   387     182  508  156  325  306  95     0.97    38.7   2.75
+   ss_hot              1.211  0.409   404     116  299  184  297  230  121    1.03    47.8   2.35
+   ff_cold             1.527  0.453   464     192  354  539  665  299  157    1.02    22.8   3.39
+   ff, 1.98 V, 100 C   1.548  0.432   476     139  132  598  654  215  158    1.06    36.4   2.64
+   ==================  =====  ======  ======  ===  ===  ===  ===  ===  =====  ======  =====  =========
+
+vdd - ai stays between 0.41 and 0.45 V from 1.62 to 1.98 V, and every load
+device keeps 113 mV or more. M2's gate hangs on the hvt diode MG from vdd,
+so the gyrator's current holds at 95 to 158 uA where the fixed gate of the
+second load would have let it follow vdd. M2 is least at the fast, hot,
+high-supply end, where M2 runs from ai to g1 = vdd - V_SG1 and M1's
+threshold is lowest. A standard-Vt M1 at 0.18 um keeps it in saturation
+there (+132 mV), and at 0.15 um it did not (-86 mV), because the condition
+is V_th1 + V_ov1 - (vdd - ai) >= V_SDsat2 and not V_th1 alone
+(doc/records/load_third_b.rst, section 1).
+
+The short M1 and MC keep C1 near 140 fF even with MCG and the wiring, so the
+self-resonance
+stays above 2.5 GHz at ss_cold with the wiring, against 1.84 GHz for the
+candidate that kept the hvt M1 (doc/records/load_third_a.rst). It falls to
+2.35 GHz at ss_hot, where M2 and M1 are slowest, and the load's Q at
+900 MHz is still 1.44 or more there.
