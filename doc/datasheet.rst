@@ -108,7 +108,7 @@ ff_cold   ff      1.98 V 0 C   low
 
 The rows of the specification and of the project are given in the following
 table. Every value comes from ``signoff run signoff/rx_gain.toml`` of
-2026-12-23, on the redrawn core with the second revision of the load (its
+2026-12-23, on the core redrawn for the third revision of the load (its
 spec/values.csv), except core_gain, which comes from ``signoff run
 signoff/rx_core.toml`` of the same day. "Extracted core" means that the
 benches simulated the Magic extraction of rx_core, with the test path, bias
@@ -118,60 +118,54 @@ favourable over the four corners.
 ========================= ================ ============ ============================ ======================== ======
 Row                       Limit            tt           Worst (corner)               Source                   Status
 ========================= ================ ============ ============================ ======================== ======
-gain                      at least 6 dB    9.45 dB      8.38 dB (ff_cold)            extracted core           met
-bandwidth                 at least 900 MHz 1787 MHz     1227 MHz (ss_hot)            extracted core           met
-eye                       at least 40 %    52.2 %       42.7 % (ss_hot)              extracted core           met
+gain                      at least 6 dB    9.40 dB      8.49 dB (ff_cold)            extracted core           met
+bandwidth                 at least 900 MHz 1806 MHz     1448 MHz (ss_cold)           extracted core           met
+eye                       at least 40 %    50.0 %       46.1 % (ss_hot)              extracted core           met
 function_tt               0 bit errors     0            tt only                      extracted core           met
 function                  0 bit errors     0            0 (every corner)             extracted core           met
-cmfb_pm                   at least 50 deg  65.9 deg     63.8 deg (ff_cold)           extracted core           met
-settle                    at most 1000 ps  290 ps       606 ps (ss_cold)             extracted core           met
-startup                   at most 50 mV    2.78 mV      6.85 mV (ff_cold)            extracted core           met
+cmfb_pm                   at least 50 deg  80.6 deg     78.4 deg (ff_cold)           extracted core           met
+settle                    at most 1000 ps  386 ps       490 ps (ss_hot)              extracted core           met
+startup                   at most 50 mV    3.02 mV      7.72 mV (ss_hot)             extracted core           met
 mismatch_yield            at least 0.95    ss_cold only 1.00 of 40 (ss_cold)         extracted core           met
 selftest                  1                1            1 (every corner)             extracted core and logic met
-power                     at most 5.2 mW   5.05 mW      tt only                      extracted core           met
-model_bw                  at most 10 %     7.36 %       7.37 % (ff_cold)             model and extracted core met
-model_gain                at least 6 dB    9.45 dB      8.38 dB (ff_cold)            model                    met
-model_eye_err             at most 3 points 0.94         1.00 (ff_cold)               model and extracted core met
+power                     at most 5.2 mW   3.76 mW      tt only                      extracted core           met
+model_bw                  at most 10 %     3.21 %       7.41 % (ff_cold)             model and extracted core met
+model_gain                at least 6 dB    9.40 dB      8.49 dB (ff_cold)            model                    met
+model_eye_err             at most 3 points 1.48         1.48 (tt)                    model and extracted core met
 logic_bench               0 failures       0            no corners                   RTL in Icarus            met
 logic_reset               0 unknowns       0            no corners                   RTL in Icarus            met
 flow_violations           0                0            slow and fast                routed sequencer         met
 flow_setup                at least 0 ns    5.94 ns      slow and fast                routed sequencer         met
 flow_hold                 at least 0 ns    0.211 ns     slow and fast                routed sequencer         met
-offset_sigma (stretch)    at most 4 mV     3.12 mV      tt only, 40 samples          extracted core           met
-hd3 (stretch)             at most -35 dBc  -54.1 dBc    tt only                      extracted core           met
-load_headroom             at least 0 mV    74.7 mV      8.8 mV (ss_hot)              schematic leaves         met
-load_headroom_ff_hot      at least 0 mV    ff_cold only 20.2 mV (ff, 1.98 V, 100 C)  schematic leaves         met
-load_q_least              at least 1       1.23         0.31 (ss_cold)               extracted core           open
-load_q_spread             at most 2        1.24         2.63 (ss_cold)               extracted core           open
-load_q_spread_ff_hot      at most 2        ff_cold only 1.20 (ff, 1.98 V, 100 C)     extracted core           met
-load_m2_headroom_ff_hot   at least 0 mV    ff_cold only 20.2 mV (ff, 1.98 V, 100 C)  schematic leaves         met
-test_step_pos             45 to 55 mV      50.50 mV     50.62 mV (ss_hot)            extracted core           met
-test_step_neg             -55 to -45 mV    -50.50 mV    -50.62 mV (ss_hot)           extracted core           met
-noise_res_share           at least 1 %     18.3 %       tt only                      extracted core           met
-core_gain                 at least 6 dB    9.40 dB      8.27 dB (ff_cold)            extracted core alone     met
+offset_sigma (stretch)    at most 4 mV     2.94 mV      tt only, 40 samples          extracted core           met
+hd3 (stretch)             at most -35 dBc  -53.9 dBc    tt only                      extracted core           met
+load_headroom             at least 0 mV    156.5 mV     68.5 mV (ss_cold)            schematic leaves         met
+load_headroom_ff_hot      at least 0 mV    ff_cold only 131.7 mV (ff, 1.98 V, 100 C) schematic leaves         met
+load_q_least              at least 1       1.71         1.44 (ss_hot)                extracted core           met
+load_q_spread             at most 2        1.13         1.21 (ss_cold)               extracted core           met
+load_q_spread_ff_hot      at most 2        ff_cold only 1.17 (ff, 1.98 V, 100 C)     extracted core           met
+load_m2_headroom_ff_hot   at least 0 mV    ff_cold only 131.7 mV (ff, 1.98 V, 100 C) schematic leaves         met
+test_step_pos             45 to 55 mV      49.94 mV     49.87 mV (ff_cold)           extracted core           met
+test_step_neg             -55 to -45 mV    -49.95 mV    -49.87 mV (ff_cold)          extracted core           met
+noise_res_share           at least 1 %     18.9 %       tt only                      extracted core           met
+core_gain                 at least 6 dB    9.33 dB      8.36 dB (ff_cold)            extracted core alone     met
 ========================= ================ ============ ============================ ======================== ======
 
 Every device of the loads, the tail and the amplifiers whose inputs sit at
 vcm_ref stays in saturation at every corner and at the fast, hot,
 high-supply crossing. The least margins by device are given in the
-following table, in mV, from the headroom bench of the same run.
+following table, in mV, from the headroom bench of the same run, with the
+gyrator's current I_M2 and cm_ctl at the middle of the swing.
 
-================================ ==== ==== ==== ==== ==== ======= ============
-Corner                           M1   M2   J1   MC   MI   Tail M3 Least of all
-================================ ==== ==== ==== ==== ==== ======= ============
-tt                               281  518  379  452  304  114     75
-ss_cold                          95   852  188  262  139  68      67
-ss_hot                           9    629  149  100  43   48      9
-ff_cold                          527  280  599  753  505  184     90
-ff, 1.98 V, 100 C, low resistors 448  20   575  610  399  163     20
-================================ ==== ==== ==== ==== ==== ======= ============
-
-The load's least Q and Q spread stay open at ss_cold. On the schematic the
-least Q is 1.01 and the spread 1.41 there, but the wiring of the extracted
-core at g1, ai and the injector mirror lowers Q at the low-current end of
-the swing to 0.31. The gyrator current that would raise it puts M1 into
-triode at ss_hot, and the attempts are recorded with the design failure
-notes. The binding rows hold at that corner.
+================================ ==== ==== ==== ==== ==== ======= ============ ====== =======
+Corner                           M1   M2   J1   MC   MI   Tail M3 Least of all I_M2   cm_ctl
+================================ ==== ==== ==== ==== ==== ======= ============ ====== =======
+tt                               156  386  326  484  274  278     156          145 uA 1.04 V
+ss_cold                          182  508  156  325  306  69      69           95 uA  0.97 V
+ss_hot                           116  299  184  297  230  71      71           121 uA 1.03 V
+ff_cold                          192  354  539  665  299  508     192          157 uA 1.02 V
+ff, 1.98 V, 100 C, low resistors 139  132  598  654  215  508     132          158 uA 1.06 V
+================================ ==== ==== ==== ==== ==== ======= ============ ====== =======
 
 The rows that report a figure without a limit are given in the following
 table, from the same run.
@@ -179,12 +173,21 @@ table, from the same run.
 ============================== ======== =========================================================== ================
 Row                            tt       Other corners                                               Source
 ============================== ======== =========================================================== ================
-input_noise, 200 kHz to 2 GHz  191.9 uV tt only                                                     extracted core
-load_q_min                     1.23     0.31 (ss_cold) to 1.37 (ff_cold)                            extracted core
-load_q_max                     1.53     0.81 (ss_cold) to 1.59 (ff_cold)                            extracted core
-load_q_spread_with_tracking    1.14     1.45 (ss_cold), 1.13 (ss_hot), 1.10 (ff_cold)               schematic leaves
-load_q_spread_without_tracking 1.14     1.22 (ss_cold), 1.69 (ss_hot), 1.14 (ff_cold)               schematic leaves
+input_noise, 200 kHz to 2 GHz  192.7 uV tt only                                                     extracted core
+load_q_min                     1.71     1.51 (ss_cold), 1.44 (ss_hot), 1.74 (ff_cold)               extracted core
+load_q_max                     1.92     1.83 (ss_cold), 1.72 (ss_hot), 1.93 (ff_cold)               extracted core
+load_q_spread_with_tracking    1.05     1.09 (ss_cold), 1.07 (ss_hot), 1.05 (ff_cold)               schematic leaves
+load_q_spread_without_tracking 1.03     1.04 (ss_cold), 1.04 (ss_hot), 1.03 (ff_cold)               schematic leaves
+load_q_tracking_gain           0.98     0.96 (ss_cold), 0.97 (ss_hot), 0.98 (ff_cold)               schematic leaves
 ============================== ======== =========================================================== ================
+
+The tracking branch buys less than its aim. The ratio of the Q spread
+without it to the spread with it is 0.96 to 0.98 against an aim of 1.2, so
+the branch does not flatten Q over the swing in this revision: the loads'
+spread is 1.03 to 1.04 without it. Its tracking gain is set near 0.2, where
+it raises Q (1.7 without it, 2.1 with it, schematic leaves) and keeps the
+settling at ss_cold, and a larger gain made Q peak or spread at ss_hot
+(doc/records/load_third_b.rst, sections 3 and 4).
 
 Input-referred noise is taken from ``.noise`` with the source resistors
 noiseless, so it is the stage's own noise. The poly resistors give 18.3 % of
@@ -213,9 +216,8 @@ the sign-off run of section 4.
 
    Load Q at 900 MHz across the output swing, with and without the tracking
    branch, at tt and ss_cold (schematic leaves, bench-only copy of rx_load
-   without the branch). At tt the two are equally flat. At ss_cold the load
-   with the branch spreads more (1.45 against 1.22), while at ss_hot the
-   branch keeps the spread at 1.13 against 1.69 without it.
+   without the branch). Both are flat within 1.09. The branch raises Q from
+   near 1.7 to near 2.1 and does not flatten it further.
 
 .. figure:: cmfb_loop.png
 
@@ -240,10 +242,10 @@ given in the following table, from the same run.
 ======= ==== ========= ===== ========= ========== ========== ========= =========== ============== =================== ========= ==============
 Corner  A0   f_p (MHz) Q_p   f_z (MHz) V_lim (mV) f_cm (MHz) C_in (fF) R_out (ohm) Model bw (MHz) Transistor bw (MHz) Model eye Transistor eye
 ======= ==== ========= ===== ========= ========== ========== ========= =========== ============== =================== ========= ==============
-tt      2.97 2321      0.579 1684      233        58.4       176       534         1919           1787                53.2 %    52.2 %
-ss_cold 3.36 1036      0.576 544       431        53.6       182       617         1605           1497                63.4 %    63.2 %
-ss_hot  2.99 2967      0.585 3910      262        42.8       176       662         1169           1227                43.7 %    42.7 %
-ff_cold 2.62 2181      0.419 977       235        69.7       170       418         2379           2215                59.2 %    58.2 %
+tt      2.95 3336      0.633 3317      227        29.9       176       538         1748           1806                51.5 %    50.0 %
+ss_cold 3.20 2818      0.580 2345      209        27.4       180       630         1429           1448                48.6 %    47.2 %
+ss_hot  2.92 2375      0.663 2424      257        21.7       176       673         1460           1477                46.9 %    46.1 %
+ff_cold 2.66 3538      0.639 3086      230        38.9       170       420         2600           2421                57.2 %    55.8 %
 ======= ==== ========= ===== ========= ========== ========== ========= =========== ============== =================== ========= ==============
 
 The PRBS15 eyes and the swing sweeps run on the model (``make model-prbs15``
@@ -285,10 +287,10 @@ driving the core's input) in the same run, is given in the following table.
 ========= ========== ==========
 Corner    Positive   Negative
 ========= ========== ==========
-tt        50.49 mV   -50.49 mV
-ss_cold   50.54 mV   -50.54 mV
-ss_hot    50.60 mV   -50.60 mV
-ff_cold   50.42 mV   -50.42 mV
+tt        49.94 mV   -49.95 mV
+ss_cold   49.92 mV   -49.92 mV
+ss_hot    50.03 mV   -50.05 mV
+ff_cold   49.87 mV   -49.87 mV
 ========= ========== ==========
 
 In the selftest bench (extracted core, gate-level sequencer at transistor
@@ -298,12 +300,12 @@ read was right, and test_pass was high at 30 cycles.
 8. Layout
 =========
 
-rx_core is drawn by layout/rx_core.tcl in Magic, 98.0 by 59.8 um
-(5,860 um2), and passes the kit's KLayout DRC, Magic's full rules and LVS
+rx_core is drawn by layout/rx_core.tcl in Magic, 98.4 by 57.3 um
+(5,637 um2), and passes the kit's KLayout DRC, Magic's full rules and LVS
 (``signoff run signoff/rx_core.toml`` of 2026-12-23). The pair is a
 common-centroid ABBA row with dummies, the degeneration resistors are
 interleaved in common centroid, the loads are mirrored about the axis, and
-outp and outn run as a symmetric pair (25.3 and 26.3 fF to the other nets in
+outp and outn run as a symmetric pair (19.4 and 20.3 fF to the other nets in
 the extraction). The CMFB amplifier sits under the short NMOS devices of
 loadn and its compensation capacitor over the sense resistors, so the sense
 and cm_amp wires cross loadn only. The sequencer is routed by the kit's OpenROAD flow on a
