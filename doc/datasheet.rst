@@ -92,6 +92,16 @@ Load on outp and outn           the input path of a second rx_gain and the idle 
 clk                             50 MHz, levels 0 and vdd, during the self-test only
 =============================== ==============================================================
 
+The input's common mode may lie within 50 mV of vcm_ref. The ac and eye
+benches hold every row at both ends of that range at ss_cold and at ff,
+1.98 V, 100 C (``make input-cm`` of 2026-12-23, doc/records/input_cm.rst).
+A link partner on another die must hold its output common mode in that
+range of this die's vcm_ref, so both dies share one supply, or the partner
+takes its common mode from this die's vcm_ref. A partner at 1.98 V (1.26 V)
+driving this stage at 1.62 V and ss_cold was run once and held every row
+(10.48 dB, 1118 MHz, eye 43.2 %), which is margin and not a guaranteed
+condition.
+
 The corners used are given in the following table.
 
 ========= ======= ====== ===== ======================

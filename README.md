@@ -5,10 +5,12 @@ fully differential, source-degenerated NMOS pair whose drain loads are
 resistors in series with constant-Q active inductors, so the stage peaks like
 a shunt-peaked amplifier with no coil on the die. A common-mode loop holds the
 output common mode at vcm_ref, which is also the input common mode, so stages
-cascade. A self-test path isolates the input, applies 50 mV differential steps
-of either sign (vcm_ref / 20, set by a resistor ratio so that the resistor
-corner cancels), and reads the sign of the output with a StrongARM
-comparator, run by a small sequencer from one pin.
+cascade. vcm_ref hangs V_CM = 0.72 V below vdd, so the loads see the same room
+at both ends of the supply. A self-test path isolates the input, applies
+50 mV differential steps of either sign ((vdd - vcm_ref) / 14.4, set by a
+resistor ratio so that the resistor corner cancels), and reads the sign of
+the output with a StrongARM comparator, run by a small sequencer from one
+pin.
 
 The datasheet, with the pins, operating conditions, every row with its run,
 the main curves, the self-test timing and the tester's procedure, is
@@ -39,53 +41,55 @@ drawn. rx_core is the part that is drawn and extracted.
 ## 2. Results
 
 rx_core (rx_pair, both rx_load and rx_cmfb) is drawn in Magic by
-layout/rx_core.tcl, 98.0 by 59.8 um (5,860 um2), and every bench simulates
+layout/rx_core.tcl, 98.4 by 57.3 um (5,637 um2), and every bench simulates
 its capacitance-only extraction. rx_bias, rx_testgate, rx_strongarm and the
 gate-level sequencer are simulated from their schematics, as the
 specification allows for the test path. The layout is shown in
 doc/rx_core_layout.png.
 
-The load is in its second revision (doc/failures.rst, note 1.10): M1 and its
-sensing copy are hvt devices, the injector mirror is short standard-Vt, and a
-50 uA bleed from vdd into each output keeps every load device in saturation
-from 1.62 to 1.98 V. The window that this rests on is worked out in
-doc/load_window.rst, and the attempts are in doc/records/load_revision.rst.
+The load is in its third revision (doc/failures.rst, notes 1.13 to 1.15).
+vcm_ref is vdd - 0.72 V, so vdd - ai no longer carries the supply range. M1
+and its sensing copy are standard-Vt PMOS at 0.18 um, M2's gate hangs from
+vdd on an hvt diode fed from the load's bias, a 4/1 um MOS capacitor trims
+C1 at g1, and the output bleed is gone. The window is worked out in
+doc/load_window.rst, section 5, and the two candidates in
+doc/records/load_third_a.rst and doc/records/load_third_b.rst.
 
 Every row of the locked specification is listed in the following table. The
-extracted figures come from `signoff run signoff/rx_gain.toml` of 2026-12-23
-on the redrawn core with the second load, at tt (1.8 V, 27 C) and at the
-worst of ss_cold, ss_hot and ff_cold, with the mismatch rows from its
-fixed-seed samples. The schematic figures at tt come from `signoff sim
-signoff/rx_gain.toml BENCH --corner tt --samples 0 --schematic` of the same
-day. signoff's own values.csv marks every row of this configuration as
-schematic, because each bench also holds schematic blocks. The decks that it
-simulated include the Magic extraction of rx_core (their cells.spice). The
-model rows compare the Verilog-A model, fitted at each corner, with the
-extracted core.
+extracted figures come from `signoff run signoff/rx_gain.toml` of
+2026-12-23 on the core redrawn for the third load, which ended SIGNOFF PASS,
+at tt (1.8 V, 27 C) and at the worst of ss_cold, ss_hot and ff_cold, with
+the mismatch rows from its fixed-seed samples. The schematic figures at tt
+come from `signoff sim signoff/rx_gain.toml BENCH --corner tt --samples 0
+--schematic` of the same day. signoff's own values.csv marks every row of
+this configuration as schematic, because each bench also holds schematic
+blocks. The decks that it simulated include the Magic extraction of rx_core
+(their cells.spice). The model rows compare the Verilog-A model, fitted at
+each corner, with the extracted core.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst other corner | Status |
 |---|---|---|---|---|---|
-| gain | at least 6 dB | 9.39 dB | 9.45 dB | 8.38 dB (ff_cold) | met |
-| bandwidth | at least 900 MHz | 2268 MHz | 1787 MHz | 1227 MHz (ss_hot) | met |
-| eye | at least 40 % of the DC swing | 55.5 % | 52.2 % | 42.7 % (ss_hot) | met |
+| gain | at least 6 dB | 9.34 dB | 9.40 dB | 8.49 dB (ff_cold) | met |
+| bandwidth | at least 900 MHz | 2325 MHz | 1806 MHz | 1448 MHz (ss_cold) | met |
+| eye | at least 40 % of the DC swing | 53.5 % | 50.0 % | 46.1 % (ss_hot) | met |
 | function_tt | 0 bit errors, tt only | 0 | 0 | not run there | met |
 | function | 0 bit errors | 0 | 0 | 0 at every corner | met |
-| cmfb_pm | at least 50 deg | 70.0 deg | 65.9 deg | 63.8 deg (ff_cold) | met |
-| settle | at most 1000 ps | 221 ps | 290 ps | 606 ps (ss_cold) | met |
-| startup | at most 50 mV | 2.76 mV | 2.78 mV | 6.85 mV (ff_cold) | met |
+| cmfb_pm | at least 50 deg | 82.7 deg | 80.6 deg | 78.4 deg (ff_cold) | met |
+| settle | at most 1000 ps | 340 ps | 386 ps | 490 ps (ss_hot) | met |
+| startup | at most 50 mV | 3.11 mV | 3.02 mV | 7.72 mV (ss_hot) | met |
 | mismatch_yield | at least 0.95 of 40 samples, ss_cold only | not run | not run there | 1.00 (ss_cold) | met |
 | selftest | 1 | not run | 1 | 1 at every corner | met |
-| power | at most 5.2 mW, tt only | 5.01 mW | 5.05 mW | not run there | met |
-| model_bw | at most 10 % | not run | 7.36 % | 7.37 % (ff_cold) | met |
+| power | at most 5.2 mW, tt only | 3.76 mW | 3.76 mW | not run there | met |
+| model_bw | at most 10 % | not run | 3.21 % | 7.41 % (ff_cold) | met |
 | logic_bench | 0 failures | RTL | 0 | no corners | met |
 | logic_reset | 0 unknown outputs | RTL | 0 | no corners | met |
 | flow_violations | 0 | routed | 0 | slow and fast in one run | met |
 | flow_setup | at least 0 ns | routed | 5.94 ns | slow and fast in one run | met |
 | flow_hold | at least 0 ns | routed | 0.211 ns | slow and fast in one run | met |
-| offset_sigma (stretch) | at most 4 mV, sigma of 40 samples | not run | 3.12 mV | not run there | met |
-| hd3 (stretch) | at most -35 dBc, tt only | not run | -54.1 dBc | not run there | met |
-| load_q_min (reported) | none | 1.76 | 1.23 | 0.31 (ss_cold) | reported |
-| load_q_max (reported) | none | 2.00 | 1.53 | 0.81 (ss_cold) to 1.59 (ff_cold) | reported |
+| offset_sigma (stretch) | at most 4 mV, sigma of 40 samples | not run | 2.94 mV | not run there | met |
+| hd3 (stretch) | at most -35 dBc, tt only | not run | -53.9 dBc | not run there | met |
+| load_q_min (reported) | none | 2.31 | 1.71 | 1.44 (ss_hot) | reported |
+| load_q_max (reported) | none | 2.42 | 1.92 | 1.72 (ss_hot) to 1.93 (ff_cold) | reported |
 
 The logic rows come from the Icarus bench and reset test of the RTL, with
 the kit's cell models, and the flow rows from the kit's stock OpenROAD flow
@@ -93,59 +97,71 @@ at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a
 5 % derate, in the same sign-off run. The flow's worst setup slack is at the
 slow corner and its worst hold slack at the fast one.
 
-Against the first load revision on the same benches (extracted core), the
-bandwidth at ss_hot rose from 1194 to 1227 MHz, the gain at the slow, hot,
-low-resistor crossing is 8.06 dB (at least 7 dB is asked), and power rose from
-4.69 to 5.05 mW (the aim of 4.5 mW is not met). The eye at ss_hot fell from
-44.7 % to 42.7 % and the settling at ss_cold rose from 436 to 606 ps, both
-still inside their rows (doc/failures.rst, note 1.12).
+Against the first load on the same benches (extracted core), the eye at
+ss_hot rose from 44.7 % to 46.1 % (the aim of 50 % is not met), the
+bandwidth at its worst corner from 1194 to 1448 MHz, and power fell from
+4.69 to 3.76 mW. The settling at ss_cold is 482 ps against the first load's
+436 ps (606 ps for the second load).
 
 The project adds rows of its own, listed in the following table from the
 same runs. loadq drives both loads of rx_core through its own pair, with the
 common-mode loop closed, in nine input steps from -100 to +100 mV
-differential, and takes Q at 900 MHz from an AC test current at each output.
+differential, takes Q at 900 MHz from an AC test current at each output, and
+prints no Q where the output common mode lies more than 20 mV off vcm_ref.
 headroom reads the margin of every load device, the tail, the CMFB
-amplifier and the step amplifier on the schematic leaves at the same steps.
-loadq_tracking does the same on the schematic leaves, once with rx_load and
-once with a bench-only copy without the tracking branch. test_step drives
-the pair's input from rx_testgate in test mode. noise is `.noise` of the
-whole stage from the ac bench's source, with its resistors noiseless.
-model_eye_err compares the PRBS7 eye of the fitted model with the
-transistors' own eye in the model bench. core_gain is the gain of rx_core
-alone, judged by signoff/rx_core.toml.
+amplifier and the step amplifier on the schematic leaves at the same steps,
+with the gyrator's current and cm_ctl. loadq_tracking does the same on the
+schematic leaves, once with rx_load and once with a bench-only copy without
+the tracking branch. test_step drives the pair's input from rx_testgate in
+test mode. noise is `.noise` of the whole stage from the ac bench's source,
+with its resistors noiseless. model_eye_err compares the PRBS7 eye of the
+fitted model with the transistors' own eye in the model bench. core_gain is
+the gain of rx_core alone, judged by signoff/rx_core.toml.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
 |---|---|---|---|---|---|
-| load_headroom | least margin at least 0 mV | 74.7 mV | schematic leaves | 8.8 mV (ss_hot, M1) | met |
-| load_headroom_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run there | schematic leaves | 20.2 mV (M2) | met |
-| load_q_least | least Q at least 1 | 1.76 | 1.23 | 0.31 (ss_cold) | pending, out of reach after the recorded attempts |
-| load_q_spread | greatest over least Q at most 2 | 1.14 | 1.24 | 2.63 (ss_cold) | pending, out of reach after the recorded attempts |
-| load_q_spread_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run | not run there | 1.20 | met |
-| load_m2_headroom_ff_hot | M2 at least 0 mV above saturation at that crossing | not run there | schematic leaves | 20.2 mV | met |
-| test_step_pos | 45 to 55 mV | 50.50 mV | 50.50 mV | 50.42 to 50.62 mV | met |
-| test_step_neg | -55 to -45 mV | -50.50 mV | -50.50 mV | -50.42 to -50.62 mV | met |
-| model_gain | model's gain at least 6 dB | not run | 9.45 dB | 8.38 dB (ff_cold) | met |
-| model_eye_err | model's eye within 3 points of the transistors' | not run | 0.94 | 1.00 (ff_cold) | met |
-| noise_res_share | poly resistors' share of output noise at least 1 %, tt only | not run | 18.3 % | not run there | met |
-| input_noise (reported) | none, tt only, 200 kHz to 2 GHz | not run | 191.9 uV | not run there | reported |
-| load_q_spread_with_tracking (reported) | none | schematic only | 1.14 (schematic) | 1.45 (ss_cold, schematic) | reported |
-| load_q_spread_without_tracking (reported) | none | schematic only | 1.14 (schematic) | 1.69 (ss_hot, schematic) | reported |
-| core_gain | at least 6 dB, rx_core alone | not run | 9.40 dB | 8.27 dB (ff_cold) | met |
+| load_headroom | least margin at least 0 mV | 156.5 mV | schematic leaves | 68.5 mV (ss_cold, tail) | met |
+| load_headroom_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run there | schematic leaves | 131.7 mV (M2) | met |
+| load_q_least | least Q at least 1 | 2.31 | 1.71 | 1.44 (ss_hot) | met |
+| load_q_spread | greatest over least Q at most 2 | 1.05 | 1.13 | 1.21 (ss_cold) | met |
+| load_q_spread_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run | not run there | 1.17 | met |
+| load_m2_headroom_ff_hot | M2 at least 0 mV above saturation at that crossing | not run there | schematic leaves | 131.7 mV | met |
+| test_step_pos | 45 to 55 mV | 49.94 mV | 49.94 mV | 49.87 to 50.03 mV | met |
+| test_step_neg | -55 to -45 mV | -49.95 mV | -49.95 mV | -49.87 to -50.05 mV | met |
+| model_gain | model's gain at least 6 dB | not run | 9.40 dB | 8.49 dB (ff_cold) | met |
+| model_eye_err | model's eye within 3 points of the transistors' | not run | 1.48 | 1.46 (ss_cold) | met |
+| noise_res_share | poly resistors' share of output noise at least 1 %, tt only | not run | 18.9 % | not run there | met |
+| input_noise (reported) | none, tt only, 200 kHz to 2 GHz | not run | 192.7 uV | not run there | reported |
+| load_q_spread_with_tracking (reported) | none | schematic only | 1.05 (schematic) | 1.09 (ss_cold, schematic) | reported |
+| load_q_spread_without_tracking (reported) | none | schematic only | 1.03 (schematic) | 1.04 (ss_cold, schematic) | reported |
+| load_q_tracking_gain (reported) | none, aim 1.2 | schematic only | 0.98 (schematic) | 0.96 (ss_cold, schematic) | reported, aim not met |
+| core_gain | at least 6 dB, rx_core alone | not run | 9.33 dB | 8.36 dB (ff_cold) | met |
 
-On the schematic the load's least Q is 1.01 or more and its spread 1.41 or
-less at every corner. The extraction adds 33 to 38 fF of wiring at g1 and ai
-and 16 fF at the injector mirror, which lowers Q at ss_cold to between 0.31
-and 0.81 over the swing. The gyrator current that would raise it there puts
-M1 into triode at ss_hot (doc/records/load_revision.rst, section 6). At
-ss_hot the tracking branch keeps the spread at 1.13 where the copy without
-it reaches 1.69, while at ss_cold the copy without it is the flatter of the
-two (1.22 against 1.45, schematic).
+The tracking branch does not flatten Q in this revision. With its gain near
+0.2 the spread is 1.03 to 1.04 without it and 1.05 to 1.09 with it, and the
+branch raises Q from near 1.7 to near 2.1 (schematic leaves). A larger
+tracking gain made Q peak and spread at ss_hot (doc/records/load_third_b.rst).
 
-The model bench now fits the pole pair to the stage's response to a PRBS9
+The extracted wiring capacitance of the nets that set the load's Q, summed
+over every coupling of the net in the extraction of the sign-off run, is
+given in the following table, in fF, against the second load's core.
+
+| Net | Second load, loadp / loadn | Third load, loadp / loadn |
+|---|---|---|
+| g1 | 33 / 33 | 19.5 / 19.6 |
+| ai | 38 / 38 | 27.0 / 27.1 |
+| p, the injector mirror's gate | 16 / 16 | 10.9 / 11.0 |
+| bp, M2's gate | not present | 19.9 / 20.3 |
+| outp / outn | 25.3 / 26.3 | 19.4 / 20.3 |
+
+g1 also carries the MOS capacitor MCG (about 35 fF), which sets L for the
+peaking (doc/failures.rst, note 1.15).
+
+The model bench fits the pole pair to the stage's response to a PRBS9
 pattern through the eye's channel, at the eye's level, with the small-signal
-bandwidth held within 7 %, so model_bw reads 4.7 to 7.4 % and the model's
-PRBS7 eye lies within 1.0 point of the transistors' at every corner (53.2,
-63.4, 43.7 and 59.2 % against 52.2, 63.2, 42.7 and 58.2 % at tt, ss_cold,
+bandwidth held within 7 %, so model_bw reads 1.1 to 7.4 % and the model's
+PRBS7 eye lies within 1.5 points of the transistors' at every corner (51.5,
+48.6, 46.9 and 57.2 % against 50.0, 47.2, 46.1 and 55.8 % at tt, ss_cold,
 ss_hot and ff_cold). The records too long for CI run on the model, fitted at
 each corner from the extracted core. `make model-prbs15` writes
 doc/records/model_prbs15.rst, the PRBS7 and PRBS15 eyes through the channel,
@@ -159,43 +175,72 @@ The least margin of each device's |V_DS| over its V_DSAT across the nine
 steps and both loads is given in the following table, in mV, from the
 headroom bench on the schematic leaves (`signoff run` of 2026-12-23 at the
 four corners and at ff, 1.98 V, 100 C, and `make crossings` of the same day
-at the other crossings). The last column but one is the least over every
-device that the bench reads, including the bleed, the mirrors, the CMFB
-amplifier and the step amplifier.
+at the other points). The last column but one is the least over every
+device that the bench reads, including the gate diode, the mirrors, the
+CMFB amplifier and the step amplifier.
 
-| Corner or crossing | M1 | M2 | J1 | MC | MI | Tail M3 | Least of all | ai (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 281 | 518 | 379 | 452 | 304 | 114 | 75 | 1.268 to 1.275 |
-| ss_cold | 95 | 852 | 188 | 262 | 139 | 68 | 67 | 1.291 to 1.298 |
-| ss_hot | 9 | 629 | 149 | 100 | 43 | 48 | 9 | 1.297 to 1.305 |
-| ff_cold | 527 | 280 | 599 | 753 | 505 | 184 | 90 | 1.237 to 1.245 |
-| ff, 1.98 V, 100 C, low resistors | 448 | 20 | 575 | 610 | 399 | 163 | 20 | 1.241 to 1.253 |
-| ss, 1.62 V, 100 C, low resistors | 114 | 564 | 237 | 207 | 135 | 54 | 49 | 1.225 to 1.233 |
-| ff, 1.98 V, 0 C, high resistors | 418 | 351 | 516 | 646 | 416 | 178 | 91 | 1.313 to 1.319 |
-| ff, 1.62 V, 100 C, low resistors | 19 | 434 | 66 | 13 | 70 | 167 | 13 | 1.229 to 1.240 |
+| Corner or crossing | M1 | M2 | J1 | MC | MI | Tail M3 | Least of all | ai (V) | I_M2 (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 156 | 386 | 326 | 484 | 274 | 278 | 156 | 1.366 to 1.374 | 145 |
+| ss_cold | 182 | 508 | 156 | 325 | 306 | 69 | 69 | 1.181 to 1.189 | 95 |
+| ss_hot | 116 | 299 | 184 | 297 | 230 | 71 | 71 | 1.207 to 1.216 | 121 |
+| ff_cold | 192 | 354 | 539 | 665 | 299 | 508 | 192 | 1.523 to 1.531 | 157 |
+| ff, 1.98 V, 100 C, low resistors | 139 | 132 | 598 | 654 | 215 | 508 | 132 | 1.543 to 1.553 | 158 |
+| ss, 1.62 V, 100 C, low resistors | 203 | 254 | 326 | 334 | 307 | 76 | 76 | 1.134 to 1.143 | 55 |
+| ff, 1.98 V, 0 C, high resistors | 85 | 419 | 376 | 593 | 215 | 501 | 85 | 1.605 to 1.612 | 313 |
+| ff, 1.62 V, 100 C, low resistors | 188 | 113 | 322 | 383 | 275 | 180 | 113 | 1.147 to 1.158 | 110 |
+| tt, 1.62 V | 192 | 368 | 204 | 354 | 311 | 118 | 118 | 1.162 to 1.170 | 109 |
+| tt, 1.98 V | 128 | 399 | 461 | 622 | 244 | 441 | 128 | 1.565 to 1.573 | 178 |
 
-Every device stays in saturation at every corner and crossing. The margins
-are thinnest where the window of doc/load_window.rst closes: M1 at ss_hot and
-at the fast, hot, low-supply crossing, and M2 at the fast, hot, high-supply
-crossing. They fall short of the aim of 50 mV there.
+Every device stays in saturation at every corner and crossing, with the aim
+of 50 mV met at the four corners and at ff, 1.98 V, 100 C.
 
 ### 2.2 Crossings
 
-The crossings of the corner ranges were run once outside CI with `make
-crossings` on 2026-12-23, on the extracted core with the second load, with
-the ac, loadq, headroom, test_step, cmfb, startup and selftest benches. The
-results are given in the following table.
+The crossings of the corner ranges and the supply ends at tt were run once
+outside CI with `make crossings` on 2026-12-23, on the extracted core with
+the third load, with the ac, loadq, headroom, test_step, cmfb, startup and
+selftest benches. The results are given in the following table.
 
 | Crossing | Gain | Bandwidth | cmfb_pm | startup | selftest | Step | Q least | Q spread |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 100 C, low resistors | 8.06 dB | 1744 MHz | 69.9 deg | 0.42 mV | 1 | 50.43 mV | 0.99 | 1.37 |
-| ff, 1.98 V, 0 C, high resistors | 9.46 dB | 1447 MHz | 64.9 deg | 5.52 mV | 1 | 50.63 mV | 1.29 | 1.05 |
-| ff, 1.62 V, 100 C, low resistors | 7.24 dB | 1754 MHz | 75.0 deg | 1.04 mV | 1 | 50.52 mV | 0.76 | 1.25 |
+| ss, 1.62 V, 100 C, low resistors | 7.82 dB | 1911 MHz | 79.3 deg | 3.14 mV | 1 | 49.76 mV | 1.01 | 1.70 |
+| ff, 1.98 V, 0 C, high resistors | 9.60 dB | 1395 MHz | 80.8 deg | 2.53 mV | 1 | 50.14 mV | 1.50 | 1.03 |
+| ff, 1.62 V, 100 C, low resistors | 7.08 dB | 2161 MHz | 81.7 deg | 2.91 mV | 1 | 49.82 mV | 1.35 | 1.27 |
+| tt, 1.62 V | 9.05 dB | 1896 MHz | 80.6 deg | 5.37 mV | 1 | 49.87 mV | 1.56 | 1.19 |
+| tt, 1.98 V | 9.65 dB | 1682 MHz | 80.7 deg | 0.60 mV | 1 | 50.00 mV | 1.78 | 1.09 |
 
-Every binding row holds at the three crossings, and the gain keeps more than
-1 dB of margin at the slow, hot, low-resistor crossing. The least Q falls
-under 1 at two crossings (0.99 and 0.76), which `make crossings` reports as a
-miss of load_q_least, and the spread stays under 2 at all three.
+Every binding row holds at every crossing, and the gain keeps 0.8 dB of
+margin over 7 dB at the slow, hot, low-resistor crossing. The load's Q
+stays at 1 or more with a spread of 2 or less everywhere, but only just at
+that crossing (1.01 and 1.70). The resistor corner moves the gyrator's
+current from 55 uA (low resistors, 100 C) to 313 uA (high resistors, 0 C),
+because the R_D drop sets vdd - ai and with it M2's source-gate voltage, and
+the least Q follows it.
+
+### 2.3 Input common mode
+
+The input's common mode was moved to the ends of the range that the
+datasheet gives, vcm_ref - 50 mV and vcm_ref + 50 mV, in the ac and eye
+benches, and a link partner at 1.98 V (common mode 1.26 V) was made to drive
+this stage at 1.62 V and ss_cold (vcm_ref 0.90 V), with `make input-cm` on
+2026-12-23 (extracted core, tb/input_cm.toml). The results are given in the
+following table and in doc/records/input_cm.rst.
+
+| Case | Corner | Gain | Bandwidth | Eye | Errors |
+|---|---|---|---|---|---|
+| vcm_ref - 50 mV | ss_cold | 9.89 dB | 1572 MHz | 49.1 % | 0 |
+| vcm_ref + 50 mV | ss_cold | 10.22 dB | 1359 MHz | 46.2 % | 0 |
+| vcm_ref - 50 mV | ff, 1.98 V, 100 C | 7.62 dB | 2232 MHz | 56.8 % | 0 |
+| vcm_ref + 50 mV | ff, 1.98 V, 100 C | 7.66 dB | 2224 MHz | 56.3 % | 0 |
+| partner at 1.98 V, input 1.26 V | ss_cold, 1.62 V | 10.48 dB | 1118 MHz | 43.2 % | 0 |
+
+Every row holds at both ends of the range and in the partner case. A link
+partner on another die must still hold its output common mode within 50 mV
+of this die's vcm_ref, because only that range is part of the operating
+conditions: both dies on one supply, or a partner that takes its common
+mode from this die's vcm_ref. The partner case shows margin beyond it, and
+is not a guaranteed condition.
 
 ## 3. Commands
 
@@ -216,7 +261,8 @@ The other targets are listed in the following table.
 
 | Target | Does |
 |---|---|
-| make crossings | the crossing corners of tb/crossings.toml, outside CI |
+| make crossings | the crossing corners and the supply ends at tt of tb/crossings.toml, outside CI |
+| make input-cm | ac and eye at the ends of the input common-mode range and from a link partner at 1.98 V, outside CI |
 | make model-prbs15 | fits the model at each corner, then writes doc/records/model_prbs15.rst |
 | make model-swing | fits the model at each corner, then writes doc/records/model_swing.rst |
 | make plots | redraws the datasheet's curves in doc/ from the last sign-off run |
