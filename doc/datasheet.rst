@@ -187,15 +187,16 @@ input_noise, 200 kHz to 2 GHz  192.7 uV tt only                                 
 load_q_min                     1.71     1.51 (ss_cold), 1.44 (ss_hot), 1.74 (ff_cold)               extracted core
 load_q_max                     1.92     1.83 (ss_cold), 1.72 (ss_hot), 1.93 (ff_cold)               extracted core
 load_q_spread_with_tracking    1.05     1.09 (ss_cold), 1.07 (ss_hot), 1.05 (ff_cold)               schematic leaves
-load_q_spread_without_tracking 1.03     1.04 (ss_cold), 1.04 (ss_hot), 1.03 (ff_cold)               schematic leaves
-load_q_tracking_gain           0.98     0.96 (ss_cold), 0.97 (ss_hot), 0.98 (ff_cold)               schematic leaves
+load_q_spread_without_tracking 1.06     1.08 (ss_cold), 1.07 (ss_hot), 1.06 (ff_cold)               schematic leaves
+load_q_tracking_gain           1.01     0.99 (ss_cold), 1.00 (ss_hot), 1.01 (ff_cold)               schematic leaves
 ============================== ======== =========================================================== ================
 
 The tracking branch buys less than its aim. The ratio of the Q spread
-without it to the spread with it is 0.96 to 0.98 against an aim of 1.2, so
+without it to the spread with it is 0.99 to 1.01 against an aim of 1.2, so
 the branch does not flatten Q over the swing in this revision: the loads'
-spread is 1.03 to 1.04 without it. Its tracking gain is set near 0.2, where
-it raises Q (1.7 without it, 2.1 with it, schematic leaves) and keeps the
+spread is 1.06 to 1.08 without it. Its tracking gain is set near 0.2, where
+it raises Q (1.6 to 1.9 without it, 2.0 to 2.2 with it, schematic leaves)
+and keeps the
 settling at ss_cold, and a larger gain made Q peak or spread at ss_hot
 (doc/records/load_third_b.rst, sections 3 and 4).
 
@@ -227,7 +228,7 @@ the sign-off run of section 4.
    Load Q at 900 MHz across the output swing, with and without the tracking
    branch, at tt and ss_cold (schematic leaves, bench-only copy of rx_load
    without the branch). Both are flat within 1.09. The branch raises Q from
-   near 1.7 to near 2.1 and does not flatten it further.
+   near 1.7 to near 2.0 and does not flatten it further.
 
 .. figure:: cmfb_loop.png
 

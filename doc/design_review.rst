@@ -497,7 +497,7 @@ unless the row says otherwise.
      - loadq_tracking prints the ratio of the spread without the branch to
        the spread with it. The aim of 1.2 is not met and the datasheet says
        so: with the tracking gain near 0.2 the branch mainly raises Q.
-     - load_q_tracking_gain, 0.96 to 0.98 at the four corners (schematic)
+     - load_q_tracking_gain, 0.99 to 1.01 at the four corners (schematic)
    * - R-15
      - margin
      - The least margins were M1 +9 mV at ss_hot, M1 +19 and MC +13 mV at

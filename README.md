@@ -133,13 +133,13 @@ the gain of rx_core alone, judged by signoff/rx_core.toml.
 | noise_res_share | poly resistors' share of output noise at least 1 %, tt only | not run | 18.9 % | not run there | met |
 | input_noise (reported) | none, tt only, 200 kHz to 2 GHz | not run | 192.7 uV | not run there | reported |
 | load_q_spread_with_tracking (reported) | none | schematic only | 1.05 (schematic) | 1.09 (ss_cold, schematic) | reported |
-| load_q_spread_without_tracking (reported) | none | schematic only | 1.03 (schematic) | 1.04 (ss_cold, schematic) | reported |
-| load_q_tracking_gain (reported) | none, aim 1.2 | schematic only | 0.98 (schematic) | 0.96 (ss_cold, schematic) | reported, aim not met |
+| load_q_spread_without_tracking (reported) | none | schematic only | 1.06 (schematic) | 1.08 (ss_cold, schematic) | reported |
+| load_q_tracking_gain (reported) | none, aim 1.2 | schematic only | 1.01 (schematic) | 0.99 (ss_cold, schematic) | reported, aim not met |
 | core_gain | at least 6 dB, rx_core alone | not run | 9.33 dB | 8.36 dB (ff_cold) | met |
 
 The tracking branch does not flatten Q in this revision. With its gain near
-0.2 the spread is 1.03 to 1.04 without it and 1.05 to 1.09 with it, and the
-branch raises Q from near 1.7 to near 2.1 (schematic leaves). A larger
+0.2 the spread is 1.06 to 1.08 without it and 1.05 to 1.09 with it, and the
+branch raises Q from near 1.7 to near 2.0 (schematic leaves). A larger
 tracking gain made Q peak and spread at ss_hot (doc/records/load_third_b.rst).
 
 The extracted wiring capacitance of the nets that set the load's Q, summed
