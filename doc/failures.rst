@@ -276,6 +276,25 @@ now carries the resized M2 and MB, and its banner says that it must follow
 rx_load's sizes. The spread without tracking is 16.8 at ss_cold and 1.08 at
 tt (`signoff run` of the same day).
 
+2.7 Bench copy of rx_load without MCG
+-------------------------------------
+
+MCG was added to rx_load after the copy without tracking had been written
+for the third load, so the first sign-off run on the third load compared a
+load with MCG against a copy without it. The copy now carries MCG. Its
+spread without tracking went from 1.03 to 1.04 to 1.06 to 1.08, and the
+ratio that loadq_tracking prints from 0.96 to 0.98 to 0.99 to 1.01
+(loadq_tracking at the four corners, 2026-12-23). The loads themselves were
+not affected.
+
+2.8 Headroom bench naming the removed devices
+---------------------------------------------
+
+The headroom bench named each device of rx_load by its path, so the third
+load, which has no bleed and a new gate diode, stopped it with "no such
+device". The list now follows rx_load, and a changed load must change it in
+the same commit.
+
 3. Layout
 =========
 
