@@ -294,30 +294,33 @@ in parallel by signoff.
 
 | Bench | Analyses | Time |
 |---|---|---|
-| ac | AC sweep, 1 MHz to 20 GHz | 3 s |
-| eye | channel AC, then 152 ns transient at 5 ps | 55 s |
-| cmfb | two AC sweeps | 3 s |
-| step | 14 ns transient at 2 ps | 14 s |
-| startup | 2 us transient at 1 ns | 6 s |
-| selftest | 760 ns transient at 50 ps, gate-level sequencer | 140 s |
-| power | 600 ns transient at 1 ns, gate-level sequencer | 7 s |
-| offset | two operating points | 3 s |
-| hd3 | AC point, then two 70 ns transients at 5 ps | 44 s |
-| loadq | nine operating points, each with two AC points | 3 s |
-| headroom | nine operating points, schematic leaves | 1 s |
-| test_step | 330 ns transient at 100 ps | 4 s |
-| noise | noise analysis, 200 kHz to 2 GHz | 3 s |
-| loadq_tracking | nine operating points for each of two cores, schematic leaves | 2 s |
+| ac | AC sweep, 1 MHz to 20 GHz | 5 s |
+| eye | channel AC, then 152 ns transient at 5 ps | 116 s |
+| cmfb | two AC sweeps | 6 s |
+| step | 14 ns transient at 2 ps | 28 s |
+| startup | 2 us transient at 1 ns | 17 s |
+| selftest | 760 ns transient at 50 ps, gate-level sequencer | 348 s |
+| power | 600 ns transient at 1 ns, gate-level sequencer | 16 s |
+| offset | two operating points | 4 s |
+| hd3 | AC point, then two 70 ns transients at 5 ps | 81 s |
+| loadq | nine operating points, each with two AC points | 6 s |
+| headroom | nine operating points, schematic leaves | 3 s |
+| test_step | 330 ns transient at 100 ps | 8 s |
+| noise | noise analysis, 200 kHz to 2 GHz | 5 s |
+| loadq_tracking | nine operating points for each of two cores, schematic leaves | 3 s |
 | model | block runs (AC, DC sweep, 41 ns transient, 50 ns PRBS9 through the channel), fit, model AC sweep, model and transistor PRBS7 eyes | 108 s |
 | logic | Icarus bench and reset test | 1 s |
 | flow | OpenROAD flow, Verilog to routed layout, slow and fast corners | 58 s |
 | core_gain (signoff/rx_core.toml) | AC sweep, 100 kHz to 1 GHz | 2 s |
 
-The times of ac, eye, cmfb, step, startup, power, loadq, headroom,
-test_step and model were taken on 2026-12-23 on the redrawn core with the
-second load. Those of selftest, offset, hd3, noise, loadq_tracking, logic,
-flow and core_gain are from the first load revision and were not taken
-again.
+The times of ac to loadq_tracking were taken on 2026-12-23 on the core
+redrawn for the third load, one bench after another with `-j 1`, while a
+model record ran its PRBS15 transient on another core. They are about twice
+those of the second load for the transient benches (step 14 s before, eye
+55 s, selftest 140 s), and the share of that from the new step amplifier and
+load against the machine's load at the time was not measured. Those of
+model, logic, flow and core_gain are from the second or first load revision
+and were not taken again.
 
 ## 5. Layout of the repository
 
