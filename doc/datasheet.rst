@@ -263,7 +263,7 @@ The PRBS15 eyes and the swing sweeps run on the model (``make model-prbs15``
 and ``make model-swing``), and their results are kept in
 doc/records/model_prbs15.rst and doc/records/model_swing.rst. The model's
 HD3 comes from one tanh fitted to a DC sweep of plus and minus 400 mV, and it
-overstates the stage's HD3 at 400 mVpp (-43.1 dBc against -54.1 dBc at
+overstates the stage's HD3 at 400 mVpp (-42.5 dBc against -53.9 dBc at
 tt), so the model is not a distortion model.
 
 7. Self-test

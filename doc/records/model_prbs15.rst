@@ -14,13 +14,13 @@ The eye and its bit errors at each corner are given in the following table.
 =======  =================  ===========  ======  ============  ======
 Corner   PRBS7 transistors  PRBS7 model  Errors  PRBS15 model  Errors
 =======  =================  ===========  ======  ============  ======
-tt       52.2 %             56.5 %       0       56.5 %        0
-ss_cold  63.2 %             67.1 %       0       67.1 %        0
-ss_hot   42.7 %             46.8 %       0       46.7 %        0
-ff_cold  58.2 %             61.9 %       0       61.9 %        0
+tt       50.0 %             54.5 %       0       54.5 %        0
+ss_cold  47.2 %             51.1 %       0       51.1 %        0
+ss_hot   46.1 %             50.2 %       0       50.2 %        0
+ff_cold  55.8 %             59.5 %       0       59.5 %        0
 =======  =================  ===========  ======  ============  ======
 
-The model's PRBS7 eye lies +3.7 to +4.3 points from the
+The model's PRBS7 eye lies +3.7 to +4.5 points from the
 transistors', whose load here is the next stage's transistors and not a
 copy of the model. The model bench holds the difference in the same load
 to 3 points (row model_eye_err).
