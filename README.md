@@ -67,6 +67,9 @@ blocks. The decks that it simulated include the Magic extraction of rx_core
 (their cells.spice). The model rows compare the Verilog-A model, fitted at
 each corner, with the extracted core.
 
+The `.ci/run` of a clean clone at 4790857 gave the same values.csv, figure
+for figure, and the datasheet's curves are drawn from that run.
+
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst other corner | Status |
 |---|---|---|---|---|---|
 | gain | at least 6 dB | 9.34 dB | 9.40 dB | 8.49 dB (ff_cold) | met |
@@ -286,10 +289,10 @@ design is not signed off.
 The time each bench takes at tt on one thread, on the extracted core, each
 run alone with `signoff sim signoff/rx_gain.toml BENCH --corner tt --samples
 0` on 2026-12-23 and timed as a whole command, is given in the following
-table. The whole of `.ci/run` on a clean clone of main at f189ae8, beside
+table. The whole of `.ci/run` on a clean clone of main at 4790857, beside
 a copy of shared/, with an empty HOME (the venv, the netlists, the layout,
 the model, pytest and `signoff run` on both configurations with their
-faults), took 9 min 14 s on 2026-12-23, with the benches of each corner run
+faults), took 16 min 46 s on 2026-12-23, with the benches of each corner run
 in parallel by signoff.
 
 | Bench | Analyses | Time |
