@@ -14,7 +14,7 @@ output bleed is removed. The kept design is attempt 8.
 
 Every figure below comes from `signoff sim --schematic` on branch load_a
 (runs of 2026-12-23) with the extracted wiring of the drawn core (33 fF at
-g1, 38 fF at ai, 16 fF at p) added to build/rx_core.spice by add_wiring.sh,
+g1, 38 fF at ai, 16 fF at p) added to build/rx_core.spice as three capacitors to vss in each rx_load,
 so loadq, ac, step, cmfb, power and eye see it. The headroom bench reads the
 schematic leaves, which carry no wiring, and was run with a local copy whose
 device list follows the new rx_load (the committed list names the bleed

@@ -16,7 +16,7 @@ MBD and MBL of the second load are removed.
 
 All figures come from `signoff sim --schematic` with the extracted wiring
 (33 fF at g1, 38 fF at ai, 16 fF at p) added to each rx_load in
-build/rx_core.spice by the brief's add_wiring script, run by ngspice 45 with
+build/rx_core.spice as three capacitors to vss, run by ngspice 45 with
 the kit's corner models, vcm_ref at vdd - 0.72 V, and rx_pair, rx_cmfb and
 rx_testgate as committed. The headroom deck simulates the
 schematic leaves at DC, where the wiring has no effect, and its device
