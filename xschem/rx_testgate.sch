@@ -491,3 +491,35 @@ C {lab_pin.sym} 5180 750 0 0 {name=l594 lab=enb}
 C {lab_pin.sym} 5220 780 0 0 {name=l595 lab=vss}
 C {lab_pin.sym} 5220 750 0 0 {name=l596 lab=vss}
 T {holds the sinks off in normal mode} 5250 740 0 0 0.2 0.2 {}
+T {same as R1, in series} 1650 590 0 0 0.2 0.2 {}
+T {same as R1, in series} 1650 740 0 0 0.2 0.2 {}
+T {same as R1, in series} 1650 890 0 0 0.2 0.2 {}
+T {same as R1, in series} 1650 1040 0 0 0.2 0.2 {}
+T {same as R1, in series} 1650 1190 0 0 0.2 0.2 {}
+T {same as R1, in series} 1650 1340 0 0 0.2 0.2 {}
+T {same as R1, in series} 1650 1490 0 0 0.2 0.2 {}
+T {same as R1, in series} 1650 1640 0 0 0.2 0.2 {}
+T {same as R1, in series} 1650 1790 0 0 0.2 0.2 {}
+T {same as R1, in series} 1650 1940 0 0 0.2 0.2 {}
+T {same as R1, in series} 1650 2090 0 0 0.2 0.2 {}
+T {same as R14, in parallel with it} 1650 2390 0 0 0.2 0.2 {}
+T {same as R16, part of the 0.4 unit} 1650 2690 0 0 0.2 0.2 {}
+T {same as R16, part of the 0.4 unit} 1650 2840 0 0 0.2 0.2 {}
+T {same as R16, part of the 0.4 unit} 1650 2990 0 0 0.2 0.2 {}
+T {same as R20, in parallel with it} 1650 3290 0 0 0.2 0.2 {}
+T {same as R22, in parallel with it} 1650 3590 0 0 0.2 0.2 {}
+T {same as R24, in series} 2250 440 0 0 0.2 0.2 {}
+T {same as R24, in series} 2250 590 0 0 0.2 0.2 {}
+T {same as R24, in series} 2250 740 0 0 0.2 0.2 {}
+T {same as R24, in series} 2250 890 0 0 0.2 0.2 {}
+T {same as R24, in series} 2250 1040 0 0 0.2 0.2 {}
+T {same as R24, in series} 2250 1190 0 0 0.2 0.2 {}
+T {same as R24, in series} 2250 1340 0 0 0.2 0.2 {}
+T {same as R24, in series} 2250 1490 0 0 0.2 0.2 {}
+T {same as R24, in series} 2250 1640 0 0 0.2 0.2 {}
+T {same as R24, in series} 2250 1790 0 0 0.2 0.2 {}
+T {same as R24, in series} 2250 1940 0 0 0.2 0.2 {}
+T {same as R24, in series} 2250 2090 0 0 0.2 0.2 {}
+T {same as R38, part of the 0.4 unit} 2250 2390 0 0 0.2 0.2 {}
+T {same as R38, part of the 0.4 unit} 2250 2540 0 0 0.2 0.2 {}
+T {same as R38, part of the 0.4 unit} 2250 2690 0 0 0.2 0.2 {}
