@@ -14,7 +14,7 @@ create_clock -name clk -period $period [get_ports clk]
 # --------------------------------------------------------------------------
 
 set inputs  [get_ports {rst_n test_start dout}]
-set outputs [get_ports {test_en step_pol test_pass}]
+set outputs [get_ports {test_en step_pol threshold test_pass}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $inputs
 set_load 0.01 [all_outputs]

@@ -9,6 +9,7 @@ module rx_sequencer (
     input  logic dout,
     output logic test_en,
     output logic step_pol,
+    output logic threshold,
     output logic clk_cmp,
     output logic test_pass
 );
@@ -17,14 +18,15 @@ module rx_sequencer (
     logic       start_sync;
     logic       start_last;
     logic       dout_sample;
-    logic [3:0] cycle;
+    logic [4:0] cycle;
     logic       positive_ok;
     logic       negative_ok;
 
-    // Test cycles 0-3 and 8-11 wait for the step to settle, 4-7 and 12-15 read
+    // Each phase of 8 test cycles waits 4 for the step or reference to settle
+    // and reads on the last 4. A right read is dout == step_pol in every phase.
     wire start_edge    = start_sync & ~start_last;
     wire reading       = cycle[2];
-    wire last_cycle    = cycle == 4'd15;
+    wire last_cycle    = cycle == 5'd31;
     wire positive_next = positive_ok & ~(reading &  step_pol & ~dout_sample);
     wire negative_next = negative_ok & ~(reading & ~step_pol &  dout_sample);
 
@@ -44,7 +46,8 @@ module rx_sequencer (
         if (!rst_n) begin
             test_en     <= 1'b0;
             step_pol    <= 1'b0;
-            cycle       <= 4'd0;
+            threshold   <= 1'b0;
+            cycle       <= 5'd0;
             positive_ok <= 1'b0;
             negative_ok <= 1'b0;
             test_pass   <= 1'b0;
@@ -52,19 +55,28 @@ module rx_sequencer (
             if (start_edge) begin
                 test_en     <= 1'b1;
                 step_pol    <= 1'b1;
-                cycle       <= 4'd0;
+                threshold   <= 1'b0;
+                cycle       <= 5'd0;
                 positive_ok <= 1'b1;
                 negative_ok <= 1'b1;
                 test_pass   <= 1'b0;
             end
         end else begin
-            cycle       <= cycle + 4'd1;
+            cycle       <= cycle + 5'd1;
             positive_ok <= positive_next;
             negative_ok <= negative_next;
-            if (cycle == 4'd7)
-                step_pol <= 1'b0;
+
+            // Phase changes
+            case (cycle)
+                5'd7:    step_pol <= 1'b0;
+                5'd15:   {step_pol, threshold} <= 2'b11;
+                5'd23:   step_pol <= 1'b0;
+                default: ;
+            endcase
+
             if (last_cycle) begin
                 test_en   <= 1'b0;
+                threshold <= 1'b0;
                 test_pass <= positive_next & negative_next;
             end
         end
