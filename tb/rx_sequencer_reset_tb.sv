@@ -17,6 +17,7 @@ module rx_sequencer_reset_tb;
     logic dout       = 1'bx;
     wire  test_en;
     wire  step_pol;
+    wire  threshold;
     wire  clk_cmp;
     wire  test_pass;
 
@@ -27,6 +28,7 @@ module rx_sequencer_reset_tb;
         .dout       (dout),
         .test_en    (test_en),
         .step_pol   (step_pol),
+        .threshold  (threshold),
         .clk_cmp    (clk_cmp),
         .test_pass  (test_pass)
     );
@@ -47,22 +49,24 @@ module rx_sequencer_reset_tb;
 
     // Sampled every quarter cycle over four cycles from the first clk edge
     // on, and an output counts once however often it is unknown
-    bit [3:0] unknown = 4'b0;
+    bit [4:0] unknown = 5'b0;
     int       count   = 0;
 
     initial begin
         @(posedge clk);
         repeat (SAMPLES) begin
             #(PERIOD / 4 - 0.5);
-            unknown |= {!known(test_pass), !known(clk_cmp), !known(step_pol), !known(test_en)};
+            unknown |= {!known(test_pass), !known(clk_cmp), !known(threshold),
+                        !known(step_pol), !known(test_en)};
             #0.5;
         end
 
         report("test_en",   unknown[0], test_en);
         report("step_pol",  unknown[1], step_pol);
-        report("clk_cmp",   unknown[2], clk_cmp);
-        report("test_pass", unknown[3], test_pass);
-        $display("summary unknowns %0d checks 4", count);
+        report("threshold", unknown[2], threshold);
+        report("clk_cmp",   unknown[3], clk_cmp);
+        report("test_pass", unknown[4], test_pass);
+        $display("summary unknowns %0d checks 5", count);
         $finish;
     end
 
