@@ -224,6 +224,34 @@ at the nominal common mode), the CMFB tail 12/0.5 um (+89 mV at ss_hot),
 and the step amplifier was rebuilt with lvt inputs and 32/2 um tails
 (+111 mV with vcm_ref at 0.85 V, doc/records/testgate_supply.rst).
 
+1.17 Memory in the comparator's output latch
+--------------------------------------------
+
+The StrongARM drove its set-reset latch straight from op and on. The NAND
+gate on op had its pull-down source on vss, the NAND3 on on had it on a
+series node, and which of the two held a channel depended on the last
+decision. The latch nodes thus saw a load that followed the stored bit, and
+the comparator's trip point moved by about 15 mV towards the last decision: a
+rising ramp tripped at +15.3 mV and a falling one at -14.8 mV at tt, with no
+mismatch (cmp_offset bench, schematic, 2026-12-23). The sign reads of 130 mV
+hid it, and a threshold read of a few tens of mV would not. op and on now drive
+two NAND2 buffers of the same shape (one input of the op side tied high, the
+on side gated by test_en) and a NOR latch, so op and on see the same load in
+every state. The trips on the two ramps now differ by less than the 1 mV step
+at every corner.
+
+1.18 Comparator offset of the small latch
+-----------------------------------------
+
+With the input pairs at 2/0.25 um and the latch NMOS at 1/0.15 um, the
+comparator's offset sigma with its reference pair was 18.6 mV at tt
+(20 mismatch samples, schematic), far above the 7 mV assumed before, because
+the latch devices' mismatch is referred to the input through a pair of low
+gain. Widening the input pairs to 8/1 um alone left 12.0 mV, and the latch
+alone at 4/0.5 um left 13.8 mV. The input pairs at 4/0.5 um and the latch
+NMOS at 4/0.5 um give 6.4 mV at tt and ff_cold, within the self-test's offset
+budget and with about 4 fF of gate on each output while the test is off.
+
 2. Benches
 ==========
 

@@ -13,9 +13,9 @@
 Vdd      vdd     0  {vdd}
 Vref     vcm_ref 0  {vcm}
 Iref     vdd     iref  50u
-Xdut     inp inn outp outn vcm_ref iref cm_amp cm_ctl clk_cmp test_en step_pol dout
+Xdut     inp inn outp outn vcm_ref iref cm_amp cm_ctl clk_cmp test_en step_pol threshold dout
 +        vdd 0                                                         rx_gain_analog
-Xseq     clk rst_n test_start dout test_en step_pol clk_cmp test_pass vdd 0
+Xseq     clk rst_n test_start dout test_en step_pol threshold clk_cmp test_pass vdd 0
 +                                                                      rx_sequencer_idle
 Xpins    clk rst_n test_start vdd 0                                    idle_pins
 Xnext    outp outn vcm_ref 0                                           next_stage

@@ -30,7 +30,8 @@ Rsrcn    srcn  gn  50
 
 * A second test gate held in test mode, for its step amplifier. Its steps
 * drive only their own gate capacitance, so the pair above is undisturbed.
-Xgate    vcm_ref vcm_ref stepp stepn vcm_ref vdd vdd ib_test vdd 0    rx_testgate
+Xgate    vcm_ref vcm_ref stepp stepn refp refn vcm_ref vdd vdd 0 ib_test vdd 0
++                                                                     rx_testgate
 Cstepp   stepp 0  200f
 Cstepn   stepn 0  200f
 

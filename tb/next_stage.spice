@@ -10,7 +10,8 @@ Vsupply   vdd_next vss  {vdd}
 Iref      vdd_next iref 50u
 Xtie      vss vss vdd_next vdd_next tie_high tie_low  sky130_fd_sc_hd__conb_1
 Xbias     iref ib_pair ib_loadp ib_loadn ib_cmfb ib_test vdd_next vss     rx_bias
-Xgate     inp inn gp gn vcm_ref tie_low tie_low ib_test vdd_next vss      rx_testgate
+Xgate     inp inn gp gn refp refn vcm_ref tie_low tie_low tie_low ib_test vdd_next vss
++                                                                         rx_testgate
 Xcore     gp gn outp outn vcm_ref cm cm ib_pair ib_loadp ib_loadn ib_cmfb
 +         vdd_next vss                                                    rx_core
 Cout_p    outp vss 200f
