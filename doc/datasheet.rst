@@ -26,7 +26,9 @@ device stays in saturation and the gyrator's current holds from 1.62 to
 
 A self-test path isolates the input, applies differential steps of +50 mV
 and -50 mV ((vdd - vcm_ref) / 14.4, set by a resistor ratio), and reads the
-sign of the output with a StrongARM comparator. A small sequencer runs the test from
+output with a StrongARM comparator, first for its sign and then against a
+threshold of 1.8 times the step from the same ladder. A pass therefore shows
+a DC gain of at least 5.1 dB. A small sequencer runs the test from
 test_start and reports on test_pass.
 
 The blocks are shown in the following diagram. rx_bias feeds every analog
@@ -69,7 +71,7 @@ iref       analog in   50 uA into the pin  reference current, sourced from vdd
 clk        digital in  50 MHz, test only   comparator and sequencer clock
 rst_n      digital in  low resets          asynchronous reset of every flip-flop
 test_start digital in  rising edge         starts the self-test
-test_pass  digital out high is pass        valid 30 clk cycles after test_start rises
+test_pass  digital out high is pass        valid 40 clk cycles after test_start rises
 ========== =========== =================== ====================================================
 
 3. Operating conditions
@@ -269,44 +271,132 @@ tt), so the model is not a distortion model.
 7. Self-test
 ============
 
-The sequencer synchronises test_start with two flip-flops, asserts test_en,
-and runs sixteen clk cycles. The sequence is given in the following table,
-counted in rising clk edges after test_start rises.
+7.1 Sequence
+------------
 
-============ ===============================================================
+The sequencer synchronises test_start with two flip-flops, asserts test_en,
+and runs four phases of eight clk cycles. In each phase the step settles for
+four cycles and is then read four times. The two sign phases compare
+(outp - outn) with zero. The two threshold phases compare it with a reference
+V_T of the step's own sign, taken from the step's own ladder, so a read is
+right only when the output step exceeds V_T. The sequence is given in the
+following table, counted in rising clk edges after test_start rises.
+
+============ ===================================================================
 clk edge     Action
-============ ===============================================================
+============ ===================================================================
 1 and 2      test_start passes the two synchroniser flip-flops
-3            test_en rises, step_pol = 1, the +50 mV step is applied
-3 to 6       the step settles through the stage (four cycles)
-7 to 10      dout is read on four falling clk edges, each must be 1
-11           step_pol = 0, the -50 mV step is applied
-11 to 14     the step settles
-15 to 18     dout is read on four falling clk edges, each must be 0
-19           test_en falls and test_pass is set from the eight reads
-30           the tester reads test_pass
-============ ===============================================================
+3            test_en rises, step_pol = 1, threshold = 0: +50 mV step, reference 0
+7 to 10      four reads, each must be 1
+11           step_pol = 0: -50 mV step
+15 to 18     four reads, each must be 0
+19           step_pol = 1, threshold = 1: +50 mV step, reference +V_T
+23 to 26     four reads, each must be 1 (output above +V_T)
+27           step_pol = 0: -50 mV step, reference -V_T
+31 to 34     four reads, each must be 0 (output below -V_T)
+35           test_en and threshold fall, test_pass is set from the sixteen reads
+40           the tester reads test_pass
+============ ===================================================================
 
 The comparator is clocked by clk_cmp, which the kit's clock-gate cell passes
-only while test_en is high. dout is read on the falling edge of clk, half a
-period after the comparator's decision. test_pass holds its value until the
-next test or rst_n.
+only while test_en is high, so it decides at every edge from 3 to 34. dout is
+read on the falling edge of clk, half a period after the decision, and
+test_pass holds its value until the next test or rst_n. The sequencer's
+cycle counter has 5 bits. The logic bench (452 checks, every one met)
+includes a stage whose output step lies between the comparator's offset and
+V_T, right in the sign phases and wrong in the threshold phases, and it gives
+test_pass = 0.
 
-The step of each sign, from the test_step bench (rx_testgate with its bias
-driving the core's input) in the same run, is given in the following table.
+7.2 Threshold
+-------------
 
-========= ========== ==========
-Corner    Positive   Negative
-========= ========== ==========
-tt        49.94 mV   -49.95 mV
-ss_cold   49.92 mV   -49.92 mV
-ss_hot    50.03 mV   -50.05 mV
-ff_cold   49.87 mV   -49.87 mV
-========= ========== ==========
+The comparator has a second input pair (the reference pair, the same size as
+the main pair) whose drains sum with the main pair's, so it decides the sign
+of (outp - outn) - (refp - refn). rx_testgate holds refp and refn at vcm_ref
+in the sign phases, and in the threshold phases switches them to two taps of
+the step's ladder, 0.9 ladder units above and below its middle, in the order
+of the step's sign. V_T is thus 1.8 times the step, a resistor ratio of
+vdd - vcm_ref that follows the step over corner and supply, and the gain
+threshold G_T is 1.8 (5.1 dB).
 
-In the selftest bench (extracted core, gate-level sequencer at transistor
-level) test_en rose 55.4 to 55.8 ns after test_start at every corner, every
-read was right, and test_pass was high at 30 cycles.
+Three details keep the comparator's trip at V_T with the clock running. The
+ladder's top switch is wide, so the middle of the ladder, and the reference
+pair's common mode with it, sit at vcm_ref as the outputs do. MOS
+capacitors of about 120 fF on refp and refn make the reference pair's gates
+dip with the kickback as the outputs do. A 1 pF capacitor across the two
+taps takes the kickback off the ladder. V_T at each corner is given in the
+following table: the ladder's V_T (test_step bench, comparator idle), and the
+output difference at which the comparator trips (cmp_threshold bench, the
+stage's input ramped behind the core with the clock running).
+
+{VT_TABLE}
+
+7.3 Offset budget and guard band
+--------------------------------
+
+G_T is set by the offsets at the least good gain, ff_cold. A die passes when
+its output step exceeds V_T plus its combined offset, so the margin of the
+least good output step over V_T must be 3.5 sigma of that offset or more
+with V_T at the top of its 3 % tolerance. The terms are given in the
+following table, all at ff_cold.
+
+=================================================== ============ =============================================
+Term                                                Value        Source
+=================================================== ============ =============================================
+least output step, threshold reads                  128.6 mV     selftest bench, extracted core, no mismatch
+stage offset at the output, sigma                   7.91 mV      offset bench, 40 samples (3.02 mV at the input)
+comparator offset with the reference pair, sigma    6.37 mV      cmp_offset bench, 40 samples, schematic
+comparator threshold error at V_T, sigma            0.83 mV      cmp_offset bench, the same samples
+combined offset sigma                               10.2 mV      root sum of squares
+3.5 sigma                                           35.7 mV
+V_T at the comparator, and its 3 % bound            88.2, 92.7 mV selftest bench and test_threshold rows
+margin at V_T, and at its bound                     40.4, 35.9 mV 3.97 and 3.52 sigma
+=================================================== ============ =============================================
+
+The largest V_T that keeps 3.5 sigma at its bound is 90.2 mV, so the
+ladder's 1.8 units (89.8 mV) are taken. A larger comparator would buy
+little, because the stage's own offset is the larger term. A good die at
+ff_cold fails when its combined offset exceeds 40.4 mV, about 4 sigma, so
+fewer than 1 in 10,000 good dies are expected to fail there. The
+selftest_yield row holds this over 20 mismatch samples at ff_cold.
+
+7.4 What a pass proves
+----------------------
+
+The offset enters the two threshold phases with opposite signs, so both
+phases read right only when G times the step exceeds V_T plus the offset's
+magnitude. A pass therefore proves that the stage's DC gain, at the test's
+own operating point (a 50 mV step from the ladder, inputs at vcm_ref, read
+80 ns after the step), is at least G_T, whatever the offset. The offset can
+only make a good die fail. V_T at the comparator lies up to 1.7 % under the
+ladder's value with the clock running, and the ladder holds 1 %, so the
+proven gain is 1.8 less up to 3 % (4.85 dB). A pass also shows that the
+pair, both loads and the common-mode loop hold an operating point, and that
+the step ladder, the step and reference gates, the comparator, the clock gate
+and the sequencer work. A stuck, inverted or step-blind output fails it.
+
+A stage whose degeneration resistors are 14 um long instead of 2.15 um
+(3.6 to 4.2 dB of gain on the extracted core, every loop still working)
+passes the sign phases and fails the threshold phases. It is a planted fault
+of the sign-off run, caught by the selftest row.
+
+The self-test cannot see the following:
+
+- a gain between G_T (5.1 dB) and the gain row (6 dB), which passes;
+- the bandwidth, the peaking, the load's Q and the eye, because the steps are
+  read at DC after four cycles;
+- the pass gates' path from inp and inn, which is open during the test, and
+  the input pins themselves;
+- noise, power and the accuracy of the output common mode, beyond what keeps
+  the comparator working;
+- the stage's own offset, unless it exceeds the amplified step less V_T;
+- anything in the next stage.
+
+At the crossing of fast transistors, 1.62 V and 100 C the gain is 7.08 dB
+against 8.49 dB at ff_cold (section 4), so the output step there is about
+113 mV and its margin over V_T near 2.5 sigma. About 1 % of good dies can
+be expected to fail the self-test at that crossing. This estimate scales the
+ff_cold budget by the crossing's gain and was not simulated.
 
 8. Layout
 =========
@@ -343,31 +433,9 @@ pins. The steps are the following.
    benches used 0.1 ns through a kit inverter), then take rst_n high.
 5. Take test_start from low to high at least two clk cycles after rst_n
    rises. Hold it high for at least two clk cycles. It may stay high.
-6. Read test_pass 30 clk cycles (600 ns) or more after test_start rises.
+6. Read test_pass 40 clk cycles (800 ns) or more after test_start rises.
    A level above vdd / 2 is a pass.
 7. To run the test again, take test_start low for at least two clk cycles and
    raise it again. rst_n low at any time ends the test and clears test_pass.
 
-A pass shows that the pair, both loads and the common-mode loop hold an
-operating point in which a 50 mV step of either sign reaches the output with
-the right sign and beyond the comparator's offset, and that the step ladder,
-the step gates, the comparator, the clock gate and the sequencer work. A
-stuck, inverted or step-blind output fails it. A pass does not show that the
-bias tree delivers its currents: the test reads only the sign of the output,
-and runs on the extracted core with the bias far below its value still pass,
-with the gain well under the gain row. A self-test that reads the steps
-against a gain threshold is planned and not yet built.
-
-The self-test cannot see the following:
-
-- the pass gates' path from inp and inn, which is open during the test, and
-  the input pins themselves;
-- a reduced bias, which leaves the gain below the gain row while the sign of
-  the output is still right;
-- the gain beyond its sign and a margin over the comparator's offset, the
-  bandwidth, the peaking, the load Q and the eye, because the steps are read
-  at DC after four cycles;
-- noise, power and the accuracy of the output common mode, beyond what keeps
-  the comparator working;
-- the stage's own offset, unless it exceeds the amplified step;
-- anything in the next stage.
+What a pass proves and what the test cannot see are given in section 7.4.

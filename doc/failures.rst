@@ -250,7 +250,48 @@ the latch devices' mismatch is referred to the input through a pair of low
 gain. Widening the input pairs to 8/1 um alone left 12.0 mV, and the latch
 alone at 4/0.5 um left 13.8 mV. The input pairs at 4/0.5 um and the latch
 NMOS at 4/0.5 um give 6.4 mV at tt and ff_cold, within the self-test's offset
-budget and with about 4 fF of gate on each output while the test is off.
+budget.
+
+1.19 Reference switches with 0.72 V of drive
+--------------------------------------------
+
+The first reference switches of rx_testgate were standard-Vt transmission
+gates (NMOS 1/0.15 um, PMOS 2/0.15 um). At 0.72 V under vdd both devices
+are nearly off at ss_cold, and the reference pair's gate charge, pumped at
+every clock, pulled refn 18 mV above its tap. V_T at the comparator was
+77.3 mV against 89.7 mV on the ladder (selftest bench at ss_cold, and a
+copy of the test_step bench with the comparator clocked, 2026-12-23). A
+1 pF capacitor across the taps did not change it. The switches are now
+native NMOS (2/0.5 um) with lvt PMOS (1/0.35 um), as the step gates are,
+and V_T at the comparator is within 1.7 % of the ladder's at every corner.
+
+1.20 Reference pair under the outputs' common mode
+--------------------------------------------------
+
+The ladder hangs from vdd through the switch M49 (2/0.15 um), while the
+reference string that sets its current hangs from vdd directly. M49's drop
+put the ladder's middle, and with it the common mode of refp and refn,
+30 to 38 mV under vcm_ref, where the outputs sit. The reference pair, sharing
+the comparator's tail with the main pair, then carried less current, and the
+comparator tripped about 5 % under V_T even with large capacitors on the
+reference nodes (cmp_threshold bench at ff_cold, 2026-12-23). M49 is now
+40/0.15 um, and the middle sits within a few mV of vcm_ref.
+
+1.21 Kickback on the small reference nodes
+------------------------------------------
+
+At each decision the input devices' sources fall to vss, and their gate
+charge pulls the gates down. The outputs, with the next stage on them, barely
+move, but refp and refn carried only the reference pair's gates, their
+switches and 5 fF of wiring. They dipped far more, the reference pair lost
+its share of the tail current during the decision, and the comparator
+tripped at 65.7 mV against a V_T of 88.5 mV at ff_cold (cmp_threshold
+bench). The first sign-off run of the four phases (main at d73af17) thus
+passed the stage with 14 um degeneration (73.5 mV of output step, every
+read right), and the selftest_yield row could not see it. MOS capacitors of
+3.5/4 um on refp and refn give the reference nodes a dip like that of the
+outputs, and the trip now lies 0.7 to 1.5 % above V_T at every corner. The trip
+is held by the selftest_trip rows.
 
 2. Benches
 ==========
@@ -322,6 +363,27 @@ The headroom bench named each device of rx_load by its path, so the third
 load, which has no bleed and a new gate diode, stopped it with "no such
 device". The list now follows rx_load, and a changed load must change it in
 the same commit.
+
+2.9 A low-gain fault that starved the load
+------------------------------------------
+
+The first planted low-gain fault cut the pair's tail current to a sixth,
+then to a quarter. With less current in R_D the CMFB held the output
+common mode by pulling ai down, and since M2's gate hangs from vdd the
+gyrator's current fell from 121 uA to 1 to 2 uA at ss_hot. The CMFB margin
+fell to 39 deg at ss_cold and the step took up to 7.7 ns to settle
+(extracted core, 2026-12-23), so the fault broke more than the gain. The
+fault is now the degeneration at 14 um instead of 2.15 um, which keeps the
+current, leaves 3.6 to 4.2 dB of gain, and keeps the CMFB above 77 deg.
+
+2.10 Comparator inputs read after the clock edge
+------------------------------------------------
+
+The selftest bench first read the comparator's inputs 0.2 ns before the
+decision, counted from test_en, which rises 0.6 ns after its clock edge. The
+reads thus fell 0.4 ns into the decision and caught the kickback, which
+showed up to 11 mV of reference in the sign phases. They are now taken
+0.4 ns before the edge.
 
 3. Layout
 =========

@@ -46,7 +46,7 @@ C {lab_pin.sym} 420 420 0 0 {name=l17 lab=op}
 C {lab_pin.sym} 380 450 0 0 {name=l18 lab=on}
 C {lab_pin.sym} 420 480 0 0 {name=l19 lab=xp}
 C {lab_pin.sym} 420 450 0 0 {name=l20 lab=vss}
-T {latch NMOS at 2 um2, at 1/0.15 it added near 10 mV of offset} 450 440 0 0 0.2 0.2 {}
+T {latch NMOS at 2 um2, at 1/0.15 it added near 12 mV of offset} 450 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 450 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 420 0 0 {name=l21 lab=on}
 C {lab_pin.sym} 980 450 0 0 {name=l22 lab=op}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 420 720 0 0 {name=l33 lab=xp}
 C {lab_pin.sym} 380 750 0 0 {name=l34 lab=inp}
 C {lab_pin.sym} 420 780 0 0 {name=l35 lab=tail}
 C {lab_pin.sym} 420 750 0 0 {name=l36 lab=vss}
-T {input at 2 um2, 6.4 mV sigma with the reference pair, 4 fF off} 450 740 0 0 0.2 0.2 {}
+T {input at 2 um2, 6.4 mV sigma with the reference pair} 450 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 720 0 0 {name=l37 lab=xn}
 C {lab_pin.sym} 980 750 0 0 {name=l38 lab=inn}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 420 1020 0 0 {name=l49 lab=tail}
 C {lab_pin.sym} 380 1050 0 0 {name=l50 lab=ck}
 C {lab_pin.sym} 420 1080 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 420 1050 0 0 {name=l52 lab=vss}
-T {tail, a wider one adds latch offset and no speed} 450 1040 0 0 0.2 0.2 {}
+T {tail kept at 4 um, 8 um gave no lower offset} 450 1040 0 0 0.2 0.2 {}
 T {Clock gate, ck = clk and test_en} 1500 40 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 150 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 120 0 0 {name=l53 lab=vdd}
