@@ -119,49 +119,75 @@ ff_cold   ff      1.98 V 0 C   low
 =============================
 
 The rows of the specification and of the project are given in the following
-table. Every value comes from ``signoff run signoff/rx_gain.toml`` of
-2026-12-23, on the core redrawn for the third revision of the load (its
-spec/values.csv), except core_gain, which comes from ``signoff run
-signoff/rx_core.toml`` of the same day. "Extracted core" means that the
-benches simulated the Magic extraction of rx_core, with the test path, bias
-and comparator from their schematics. The worst value is the least
-favourable over the four corners.
+table. Every value comes from the sign-off run inside ``.ci/run`` on a clean
+clone of main at c72d000 (2026-12-23, its spec/values.csv), with core_gain
+from ``signoff run signoff/rx_core.toml`` in the same run. "Extracted core"
+means that the benches simulated the Magic extraction of rx_core, with the
+test path, bias and comparator from their schematics. The worst value is the
+least favourable over the four corners.
 
 ========================= ================ ============ ============================ ======================== ======
 Row                       Limit            tt           Worst (corner)               Source                   Status
 ========================= ================ ============ ============================ ======================== ======
 gain                      at least 6 dB    9.40 dB      8.49 dB (ff_cold)            extracted core           met
-bandwidth                 at least 900 MHz 1806 MHz     1448 MHz (ss_cold)           extracted core           met
-eye                       at least 40 %    50.0 %       46.1 % (ss_hot)              extracted core           met
+bandwidth                 at least 900 MHz 1757 MHz     1414 MHz (ss_cold)           extracted core           met
+eye                       at least 40 %    49.8 %       45.8 % (ss_hot)              extracted core           met
 function_tt               0 bit errors     0            tt only                      extracted core           met
 function                  0 bit errors     0            0 (every corner)             extracted core           met
-cmfb_pm                   at least 50 deg  80.6 deg     78.4 deg (ff_cold)           extracted core           met
-settle                    at most 1000 ps  386 ps       490 ps (ss_hot)              extracted core           met
+cmfb_pm                   at least 50 deg  80.5 deg     78.4 deg (ff_cold)           extracted core           met
+settle                    at most 1000 ps  392 ps       500 ps (ss_hot)              extracted core           met
 startup                   at most 50 mV    3.02 mV      7.72 mV (ss_hot)             extracted core           met
 mismatch_yield            at least 0.95    ss_cold only 1.00 of 40 (ss_cold)         extracted core           met
 selftest                  1                1            1 (every corner)             extracted core and logic met
 power                     at most 5.2 mW   3.76 mW      tt only                      extracted core           met
-model_bw                  at most 10 %     3.21 %       7.41 % (ff_cold)             model and extracted core met
+model_bw                  at most 10 %     2.99 %       7.41 % (ff_cold)             model and extracted core met
 model_gain                at least 6 dB    9.40 dB      8.49 dB (ff_cold)            model                    met
-model_eye_err             at most 3 points 1.48         1.48 (tt)                    model and extracted core met
+model_eye_err             at most 3 points 1.57         1.57 (tt)                    model and extracted core met
 logic_bench               0 failures       0            no corners                   RTL in Icarus            met
 logic_reset               0 unknowns       0            no corners                   RTL in Icarus            met
 flow_violations           0                0            slow and fast                routed sequencer         met
-flow_setup                at least 0 ns    5.94 ns      slow and fast                routed sequencer         met
-flow_hold                 at least 0 ns    0.211 ns     slow and fast                routed sequencer         met
-offset_sigma (stretch)    at most 4 mV     2.94 mV      tt only, 40 samples          extracted core           met
-hd3 (stretch)             at most -35 dBc  -53.9 dBc    tt only                      extracted core           met
+flow_setup                at least 0 ns    5.96 ns      slow and fast                routed sequencer         met
+flow_hold                 at least 0 ns    0.208 ns     slow and fast                routed sequencer         met
+offset_sigma (stretch)    at most 4 mV     3.03 mV      tt only, 40 samples          extracted core           met
+hd3 (stretch)             at most -35 dBc  -54.0 dBc    tt only                      extracted core           met
 load_headroom             at least 0 mV    156.5 mV     68.5 mV (ss_cold)            schematic leaves         met
 load_headroom_ff_hot      at least 0 mV    ff_cold only 131.7 mV (ff, 1.98 V, 100 C) schematic leaves         met
 load_q_least              at least 1       1.71         1.44 (ss_hot)                extracted core           met
 load_q_spread             at most 2        1.13         1.21 (ss_cold)               extracted core           met
 load_q_spread_ff_hot      at most 2        ff_cold only 1.17 (ff, 1.98 V, 100 C)     extracted core           met
 load_m2_headroom_ff_hot   at least 0 mV    ff_cold only 131.7 mV (ff, 1.98 V, 100 C) schematic leaves         met
-test_step_pos             45 to 55 mV      49.94 mV     49.87 mV (ff_cold)           extracted core           met
-test_step_neg             -55 to -45 mV    -49.95 mV    -49.87 mV (ff_cold)          extracted core           met
+test_step_pos             45 to 55 mV      49.99 mV     49.92 mV (ff_cold)           extracted core           met
+test_step_neg             -55 to -45 mV    -50.01 mV    -49.93 mV (ff_cold)          extracted core           met
+test_threshold_pos        87.3 to 92.7 mV  90.02 mV     89.87 to 90.22 mV            extracted core           met
+test_threshold_neg        -92.7 to -87.3   -90.02 mV    -89.87 to -90.22 mV          extracted core           met
+selftest_trip_pos         87.3 to 92.7 mV  90.42 mV     89.40 to 90.86 mV            extracted core           met
+selftest_trip_neg         -92.7 to -87.3   -89.68 mV    -89.40 to -90.86 mV          extracted core           met
+selftest_yield            at least 0.95    ff_cold only 1.00 of 20 (ff_cold)         extracted core and logic met
+cmp_offset_sigma          at most 7 mV     ff_cold only 6.37 mV, 40 samples          comparator schematic     met
+cmp_hysteresis            -2 to 2 mV       0 mV         0 mV (every corner)          comparator schematic     met
 noise_res_share           at least 1 %     18.9 %       tt only                      extracted core           met
 core_gain                 at least 6 dB    9.33 dB      8.36 dB (ff_cold)            extracted core alone     met
 ========================= ================ ============ ============================ ======================== ======
+
+The reported rows of the self-test are given in the following table, from
+the same run. The margins are the comparator's input, (outp - outn) -
+(refp - refn), 0.4 ns before each decision, signed so that a right read is
+positive.
+
+============================= ========== ========== ========== ==========
+Row                           tt         ss_cold    ss_hot     ff_cold
+============================= ========== ========== ========== ==========
+selftest_sign_margin          145.9 mV   156.7 mV   144.1 mV   131.5 mV
+selftest_threshold_margin     55.8 mV    68.2 mV    54.8 mV    41.3 mV
+selftest_reference            89.2 mV    89.6 mV    89.7 mV    88.7 mV
+offset_sigma_least_gain       not run    not run    not run    3.02 mV
+============================= ========== ========== ========== ==========
+
+The comparator was sized for the self-test's offset budget (section 7.3),
+and its larger input pair loads the outputs more than before: against the
+run before the threshold phases, the bandwidth at ss_cold fell from 1448 to
+1414 MHz, the eye at ss_hot from 46.1 to 45.8 % and the settling at ss_hot
+rose from 490 to 500 ps.
 
 Every device of the loads, the tail and the amplifiers whose inputs sit at
 vcm_ref stays in saturation at every corner and at the fast, hot,
@@ -255,10 +281,10 @@ given in the following table, from the same run.
 ======= ==== ========= ===== ========= ========== ========== ========= =========== ============== =================== ========= ==============
 Corner  A0   f_p (MHz) Q_p   f_z (MHz) V_lim (mV) f_cm (MHz) C_in (fF) R_out (ohm) Model bw (MHz) Transistor bw (MHz) Model eye Transistor eye
 ======= ==== ========= ===== ========= ========== ========== ========= =========== ============== =================== ========= ==============
-tt      2.95 3336      0.633 3317      227        29.9       176       538         1748           1806                51.5 %    50.0 %
-ss_cold 3.20 2818      0.580 2345      209        27.4       180       630         1429           1448                48.6 %    47.2 %
-ss_hot  2.92 2375      0.663 2424      257        21.7       176       673         1460           1477                46.9 %    46.1 %
-ff_cold 2.66 3538      0.639 3086      230        38.9       170       420         2600           2421                57.2 %    55.8 %
+tt      2.95 3347      0.637 3472      227        29.9       176       538         1704           1757                51.4 %    49.8 %
+ss_cold 3.20 2867      0.581 2475      209        27.4       180       630         1395           1414                48.3 %    46.9 %
+ss_hot  2.92 2398      0.661 2517      257        21.7       176       673         1421           1445                46.6 %    45.8 %
+ff_cold 2.66 3543      0.649 3234      230        38.9       170       420         2555           2379                57.1 %    55.7 %
 ======= ==== ========= ===== ========= ========== ========== ========= =========== ============== =================== ========= ==============
 
 The PRBS15 eyes and the swing sweeps run on the model (``make model-prbs15``
@@ -329,36 +355,58 @@ following table: the ladder's V_T (test_step bench, comparator idle), and the
 output difference at which the comparator trips (cmp_threshold bench, the
 stage's input ramped behind the core with the clock running).
 
-{VT_TABLE}
+========= ============== ============== ================= =================
+Corner    Ladder, +V_T   Ladder, -V_T   Trip against +V_T Trip against -V_T
+========= ============== ============== ================= =================
+tt        90.02 mV       -90.02 mV      90.42 mV          -89.68 mV
+ss_cold   90.01 mV       -90.01 mV      90.80 mV          -90.80 mV
+ss_hot    90.22 mV       -90.22 mV      90.86 mV          -90.86 mV
+ff_cold   89.87 mV       -89.87 mV      89.40 mV          -89.40 mV
+========= ============== ============== ================= =================
+
+The trip is found to 0.7 mV, the move of the output in one clock of the
+ramp. The rows test_threshold_pos and _neg hold the ladder's V_T, and
+selftest_trip_pos and _neg the trip, each within 3 % of 90 mV.
+
+A read straight after a change of phase sees neither the last decision nor
+the last reference. The comparator's trip on a falling ramp equals that on a
+rising one at every corner (cmp_hysteresis, 0 mV at 1 mV steps), so the
+latch keeps no memory, and the trip above is taken with the clock running,
+so it includes the kickback into the reference. In the selftest bench every
+one of the sixteen reads was right at every corner, the first read of each
+phase (edges 7, 15, 23 and 31) included.
 
 7.3 Offset budget and guard band
 --------------------------------
 
 G_T is set by the offsets at the least good gain, ff_cold. A die passes when
-its output step exceeds V_T plus its combined offset, so the margin of the
-least good output step over V_T must be 3.5 sigma of that offset or more
-with V_T at the top of its 3 % tolerance. The terms are given in the
-following table, all at ff_cold.
+its output step exceeds the trip plus its combined offset, so the margin of
+the least good output step over the trip must be 3.5 sigma of that offset
+or more, with the trip at the top of its 3 % tolerance. The terms are given
+in the following table, all at ff_cold.
 
-=================================================== ============ =============================================
-Term                                                Value        Source
-=================================================== ============ =============================================
-least output step, threshold reads                  128.6 mV     selftest bench, extracted core, no mismatch
-stage offset at the output, sigma                   7.91 mV      offset bench, 40 samples (3.02 mV at the input)
-comparator offset with the reference pair, sigma    6.37 mV      cmp_offset bench, 40 samples, schematic
-comparator threshold error at V_T, sigma            0.83 mV      cmp_offset bench, the same samples
-combined offset sigma                               10.2 mV      root sum of squares
-3.5 sigma                                           35.7 mV
-V_T at the comparator, and its 3 % bound            88.2, 92.7 mV selftest bench and test_threshold rows
-margin at V_T, and at its bound                     40.4, 35.9 mV 3.97 and 3.52 sigma
-=================================================== ============ =============================================
+=================================================== ============= ==============================================
+Term                                                Value         Source
+=================================================== ============= ==============================================
+least output step, threshold reads                  130.1 mV      selftest bench, extracted core, no mismatch
+stage offset at the output, sigma                   8.03 mV       offset bench, 40 samples (3.02 mV at the input)
+comparator offset with the reference pair, sigma    6.37 mV       cmp_offset bench, 40 samples
+comparator threshold error at V_T, sigma            0.83 mV       cmp_offset bench, 40 samples
+combined offset sigma                               10.3 mV       root sum of squares
+3.5 sigma                                           36.0 mV
+trip against V_T, and the top of its tolerance      89.4, 92.7 mV cmp_threshold bench, selftest_trip rows
+margin over the trip, and over the top              40.7, 37.4 mV 3.96 and 3.64 sigma
+=================================================== ============= ==============================================
 
-The largest V_T that keeps 3.5 sigma at its bound is 90.2 mV, so the
-ladder's 1.8 units (89.8 mV) are taken. A larger comparator would buy
-little, because the stage's own offset is the larger term. A good die at
-ff_cold fails when its combined offset exceeds 40.4 mV, about 4 sigma, so
-fewer than 1 in 10,000 good dies are expected to fail there. The
-selftest_yield row holds this over 20 mismatch samples at ff_cold.
+The largest trip that keeps 3.5 sigma at the top of its tolerance is
+91.3 mV, so the ladder's 1.8 units (90 mV) are taken. A larger comparator
+would buy little, because the stage's own offset is the larger term. A good
+die at ff_cold fails when its combined offset exceeds 40.7 mV, near
+4 sigma, so fewer than 1 in 10,000 good dies are expected to fail there. The
+selftest_yield row holds this over 20 mismatch samples at ff_cold. The
+threshold error is the spread of the trip against an ideal V_T less that of
+the offset, from the same 40 samples (``signoff sim`` of 2026-12-23); the
+other terms come from the sign-off run of section 4.
 
 7.4 What a pass proves
 ----------------------
@@ -368,9 +416,9 @@ phases read right only when G times the step exceeds V_T plus the offset's
 magnitude. A pass therefore proves that the stage's DC gain, at the test's
 own operating point (a 50 mV step from the ladder, inputs at vcm_ref, read
 80 ns after the step), is at least G_T, whatever the offset. The offset can
-only make a good die fail. V_T at the comparator lies up to 1.7 % under the
-ladder's value with the clock running, and the ladder holds 1 %, so the
-proven gain is 1.8 less up to 3 % (4.85 dB). A pass also shows that the
+only make a good die fail. The comparator's trip lies between 0.7 % under
+and 1.0 % over 90 mV at the four corners, and its rows hold 3 %, so the
+proven gain is 1.8 less 3 % at worst (4.85 dB). A pass also shows that the
 pair, both loads and the common-mode loop hold an operating point, and that
 the step ladder, the step and reference gates, the comparator, the clock gate
 and the sequencer work. A stuck, inverted or step-blind output fails it.
@@ -392,11 +440,13 @@ The self-test cannot see the following:
 - the stage's own offset, unless it exceeds the amplified step less V_T;
 - anything in the next stage.
 
-At the crossing of fast transistors, 1.62 V and 100 C the gain is 7.08 dB
-against 8.49 dB at ff_cold (section 4), so the output step there is about
-113 mV and its margin over V_T near 2.5 sigma. About 1 % of good dies can
-be expected to fail the self-test at that crossing. This estimate scales the
-ff_cold budget by the crossing's gain and was not simulated.
+At the crossing of fast transistors, 1.62 V, 100 C and low resistors the
+gain is lower than at ff_cold (7.08 dB in the crossings of the README, a run
+before the threshold phases were built). The selftest bench
+there (tb/crossings.toml, ff_hot_low_supply, without mismatch) passed with
+the output 22.1 mV beyond the reference in the threshold reads, which is
+2.1 sigma of the ff_cold budget. About 3 % of good dies can thus be expected
+to fail the self-test at that crossing. No mismatch samples were run there.
 
 8. Layout
 =========
@@ -410,7 +460,7 @@ outp and outn run as a symmetric pair (19.4 and 20.3 fF to the other nets in
 the extraction). The CMFB amplifier sits under the short NMOS devices of
 loadn and its compensation capacitor over the sense resistors, so the sense
 and cm_amp wires cross loadn only. The sequencer is routed by the kit's OpenROAD flow on a
-60 by 60 um die with 64 logic cells.
+60 by 60 um die, with 858 um2 of cells (36 % of the core area).
 
 .. figure:: rx_core_layout.png
 

@@ -428,9 +428,20 @@ was eased.
        gain, which puts it near 5 dB. selftest_yield runs at ff_cold, the
        threshold rows hold 3 %, and the planted fault is picked by its
        measured gain, 1.5 dB or more below G_T at one corner at least.
-     - selftest, selftest_yield, test_threshold_pos and test_threshold_neg,
-       and the planted low-gain fault. This cover belongs to the self-test
-       that proves gain, which is planned and not yet built.
+     - Built at c72d000. G_T is 1.8 (5.1 dB): the combined offset sigma at
+       ff_cold is 10.3 mV (stage 8.03 mV at the output, comparator with its
+       reference pair 6.37 mV, threshold error 0.83 mV), and the least
+       output step of 130.1 mV keeps 3.64 sigma over the comparator's trip
+       with the trip at its 3 % bound (datasheet, section 7.3). selftest at
+       every corner, selftest_yield over 20 samples at ff_cold,
+       test_threshold_pos and _neg, selftest_trip_pos and _neg and
+       cmp_offset_sigma in the sign-off run of ``.ci/run`` at c72d000. The
+       planted fault is the degeneration at 14 um (3.6 to 4.2 dB on the
+       extracted core, CMFB above 77 deg), which passes the sign reads and
+       fails the threshold reads at ff_cold and ss_cold (selftest bench),
+       and is caught by the selftest row in that run. The first run of the
+       four phases, at d73af17, let that fault pass, because the comparator
+       tripped 26 % under V_T (design failure notes 1.20 and 1.21).
    * - DR-20
      - blocks rows
      - Four phases of four reads set test_pass after 32 test cycles, 850 ns
@@ -440,8 +451,12 @@ was eased.
      - test_pass is valid at a new stated count (40 cycles, for instance),
        the counter is widened, and the benches, the logic bench and the
        tester's procedure follow that count. The CI time is recorded again.
-     - selftest, logic_bench and the recorded CI time. This cover belongs to
-       the self-test that proves gain, which is planned and not yet built.
+     - Built at c72d000. The counter has 5 bits, test_pass is set 35 clk
+       cycles after test_start and is valid at 40 (800 ns). The selftest
+       bench reads it at 40 cycles (955 ns) and stops at 960 ns, the logic
+       bench checks it at 40 cycles (452 checks, none failed), and the
+       tester's procedure reads it at 40 cycles. The CI time of the clean
+       clone is in the README, section 4.
    * - DR-21
      - blocks CI
      - load_q_min already stands in the locked limits as a stretch row, so a

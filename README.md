@@ -8,9 +8,10 @@ output common mode at vcm_ref, which is also the input common mode, so stages
 cascade. vcm_ref hangs V_CM = 0.72 V below vdd, so the loads see the same room
 at both ends of the supply. A self-test path isolates the input, applies
 50 mV differential steps of either sign ((vdd - vcm_ref) / 14.4, set by a
-resistor ratio so that the resistor corner cancels), and reads the sign of
-the output with a StrongARM comparator, run by a small sequencer from one
-pin.
+resistor ratio so that the resistor corner cancels), and reads the output
+with a StrongARM comparator, first for its sign and then against a
+threshold of 1.8 times the step from the same ladder, so that a pass shows a
+DC gain of at least 5.1 dB. A small sequencer runs it from one pin.
 
 The datasheet, with the pins, operating conditions, every row with its run,
 the main curves, the self-test timing and the tester's procedure, is
@@ -56,10 +57,11 @@ doc/load_window.rst, section 5, and the two candidates in
 doc/records/load_third_a.rst and doc/records/load_third_b.rst.
 
 Every row of the locked specification is listed in the following table. The
-extracted figures come from `signoff run signoff/rx_gain.toml` of
-2026-12-23 on the core redrawn for the third load, which ended SIGNOFF PASS,
-at tt (1.8 V, 27 C) and at the worst of ss_cold, ss_hot and ff_cold, with
-the mismatch rows from its fixed-seed samples. The schematic figures at tt
+extracted figures come from the sign-off run inside `.ci/run` on a clean
+clone of main at c72d000 (2026-12-23), with the self-test's threshold phases
+built, which ended SIGNOFF PASS, at tt (1.8 V, 27 C) and at the worst of
+ss_cold, ss_hot and ff_cold, with the mismatch rows from its fixed-seed
+samples. The schematic figures at tt
 come from `signoff sim signoff/rx_gain.toml BENCH --corner tt --samples 0
 --schematic` of the same day. signoff's own values.csv marks every row of
 this configuration as schematic, because each bench also holds schematic
@@ -67,30 +69,32 @@ blocks. The decks that it simulated include the Magic extraction of rx_core
 (their cells.spice). The model rows compare the Verilog-A model, fitted at
 each corner, with the extracted core.
 
-The `.ci/run` of a clean clone at 4790857 gave the same values.csv, figure
-for figure, and the datasheet's curves are drawn from that run.
+The schematic figures at tt were not taken again after the threshold phases
+were built, and the datasheet's curves are still those of the run at
+4790857. The comparator's larger input pair lowered the bandwidth at
+ss_cold from 1448 to 1414 MHz and the eye at ss_hot from 46.1 to 45.8 %.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst other corner | Status |
 |---|---|---|---|---|---|
 | gain | at least 6 dB | 9.34 dB | 9.40 dB | 8.49 dB (ff_cold) | met |
-| bandwidth | at least 900 MHz | 2325 MHz | 1806 MHz | 1448 MHz (ss_cold) | met |
-| eye | at least 40 % of the DC swing | 53.5 % | 50.0 % | 46.1 % (ss_hot) | met |
+| bandwidth | at least 900 MHz | 2325 MHz | 1757 MHz | 1414 MHz (ss_cold) | met |
+| eye | at least 40 % of the DC swing | 53.5 % | 49.8 % | 45.8 % (ss_hot) | met |
 | function_tt | 0 bit errors, tt only | 0 | 0 | not run there | met |
 | function | 0 bit errors | 0 | 0 | 0 at every corner | met |
-| cmfb_pm | at least 50 deg | 82.7 deg | 80.6 deg | 78.4 deg (ff_cold) | met |
-| settle | at most 1000 ps | 340 ps | 386 ps | 490 ps (ss_hot) | met |
+| cmfb_pm | at least 50 deg | 82.7 deg | 80.5 deg | 78.4 deg (ff_cold) | met |
+| settle | at most 1000 ps | 340 ps | 392 ps | 500 ps (ss_hot) | met |
 | startup | at most 50 mV | 3.11 mV | 3.02 mV | 7.72 mV (ss_hot) | met |
 | mismatch_yield | at least 0.95 of 40 samples, ss_cold only | not run | not run there | 1.00 (ss_cold) | met |
-| selftest | 1 | not run | 1 | 1 at every corner | met |
+| selftest | 1, now from all four phases | not run | 1 | 1 at every corner | met |
 | power | at most 5.2 mW, tt only | 3.76 mW | 3.76 mW | not run there | met |
-| model_bw | at most 10 % | not run | 3.21 % | 7.41 % (ff_cold) | met |
+| model_bw | at most 10 % | not run | 2.99 % | 7.41 % (ff_cold) | met |
 | logic_bench | 0 failures | RTL | 0 | no corners | met |
 | logic_reset | 0 unknown outputs | RTL | 0 | no corners | met |
 | flow_violations | 0 | routed | 0 | slow and fast in one run | met |
-| flow_setup | at least 0 ns | routed | 5.94 ns | slow and fast in one run | met |
-| flow_hold | at least 0 ns | routed | 0.211 ns | slow and fast in one run | met |
-| offset_sigma (stretch) | at most 4 mV, sigma of 40 samples | not run | 2.94 mV | not run there | met |
-| hd3 (stretch) | at most -35 dBc, tt only | not run | -53.9 dBc | not run there | met |
+| flow_setup | at least 0 ns | routed | 5.96 ns | slow and fast in one run | met |
+| flow_hold | at least 0 ns | routed | 0.208 ns | slow and fast in one run | met |
+| offset_sigma (stretch) | at most 4 mV, sigma of 40 samples | not run | 3.03 mV | not run there | met |
+| hd3 (stretch) | at most -35 dBc, tt only | not run | -54.0 dBc | not run there | met |
 | load_q_min (reported) | none | 2.31 | 1.71 | 1.44 (ss_hot) | reported |
 | load_q_max (reported) | none | 2.42 | 1.92 | 1.72 (ss_hot) to 1.93 (ff_cold) | reported |
 
@@ -129,12 +133,21 @@ the gain of rx_core alone, judged by signoff/rx_core.toml.
 | load_q_spread | greatest over least Q at most 2 | 1.05 | 1.13 | 1.21 (ss_cold) | met |
 | load_q_spread_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run | not run there | 1.17 | met |
 | load_m2_headroom_ff_hot | M2 at least 0 mV above saturation at that crossing | not run there | schematic leaves | 131.7 mV | met |
-| test_step_pos | 45 to 55 mV | 49.94 mV | 49.94 mV | 49.87 to 50.03 mV | met |
-| test_step_neg | -55 to -45 mV | -49.95 mV | -49.95 mV | -49.87 to -50.05 mV | met |
+| test_step_pos | 45 to 55 mV | 49.94 mV | 49.99 mV | 49.92 to 50.08 mV | met |
+| test_step_neg | -55 to -45 mV | -49.95 mV | -50.01 mV | -49.93 to -50.12 mV | met |
+| test_threshold_pos | 87.3 to 92.7 mV, the ladder's V_T | not run | 90.02 mV | 89.87 to 90.22 mV | met |
+| test_threshold_neg | -92.7 to -87.3 mV | not run | -90.02 mV | -89.87 to -90.22 mV | met |
+| selftest_trip_pos | 87.3 to 92.7 mV, the comparator's trip behind the stage | not run | 90.42 mV | 89.40 to 90.86 mV | met |
+| selftest_trip_neg | -92.7 to -87.3 mV | not run | -89.68 mV | -89.40 to -90.86 mV | met |
+| selftest_yield | at least 0.95 of 20 samples, ff_cold only | not run | not run there | 1.00 (ff_cold) | met |
+| cmp_offset_sigma | at most 7 mV, 40 samples, ff_cold only | not run there | schematic comparator | 6.37 mV (ff_cold) | met |
+| cmp_hysteresis | -2 to 2 mV | 0 mV | schematic comparator | 0 mV at every corner | met |
+| offset_sigma_least_gain (reported) | none, 40 samples, ff_cold only | not run | not run there | 3.02 mV | reported |
+| selftest_threshold_margin (reported) | none | not run | 55.8 mV | 41.3 mV (ff_cold) | reported |
 | model_gain | model's gain at least 6 dB | not run | 9.40 dB | 8.49 dB (ff_cold) | met |
-| model_eye_err | model's eye within 3 points of the transistors' | not run | 1.48 | 1.46 (ss_cold) | met |
+| model_eye_err | model's eye within 3 points of the transistors' | not run | 1.57 | 1.44 (ss_cold) | met |
 | noise_res_share | poly resistors' share of output noise at least 1 %, tt only | not run | 18.9 % | not run there | met |
-| input_noise (reported) | none, tt only, 200 kHz to 2 GHz | not run | 192.7 uV | not run there | reported |
+| input_noise (reported) | none, tt only, 200 kHz to 2 GHz | not run | 192.8 uV | not run there | reported |
 | load_q_spread_with_tracking (reported) | none | schematic only | 1.05 (schematic) | 1.09 (ss_cold, schematic) | reported |
 | load_q_spread_without_tracking (reported) | none | schematic only | 1.06 (schematic) | 1.08 (ss_cold, schematic) | reported |
 | load_q_tracking_gain (reported) | none, aim 1.2 | schematic only | 1.01 (schematic) | 0.99 (ss_cold, schematic) | reported, aim not met |
@@ -162,9 +175,9 @@ peaking (doc/failures.rst, note 1.15).
 
 The model bench fits the pole pair to the stage's response to a PRBS9
 pattern through the eye's channel, at the eye's level, with the small-signal
-bandwidth held within 7 %, so model_bw reads 1.1 to 7.4 % and the model's
-PRBS7 eye lies within 1.5 points of the transistors' at every corner (51.5,
-48.6, 46.9 and 57.2 % against 50.0, 47.2, 46.1 and 55.8 % at tt, ss_cold,
+bandwidth held within 7 %, so model_bw reads 1.4 to 7.4 % and the model's
+PRBS7 eye lies within 1.6 points of the transistors' at every corner (51.4,
+48.3, 46.6 and 57.1 % against 49.8, 46.9, 45.8 and 55.7 % at tt, ss_cold,
 ss_hot and ff_cold). The records too long for CI run on the model, fitted at
 each corner from the extracted core. `make model-prbs15` writes
 doc/records/model_prbs15.rst, the PRBS7 and PRBS15 eyes through the channel,
@@ -212,6 +225,12 @@ selftest benches. The results are given in the following table.
 | ff, 1.62 V, 100 C, low resistors | 7.08 dB | 2161 MHz | 81.7 deg | 2.91 mV | 1 | 49.82 mV | 1.35 | 1.27 |
 | tt, 1.62 V | 9.05 dB | 1896 MHz | 80.6 deg | 5.37 mV | 1 | 49.87 mV | 1.56 | 1.19 |
 | tt, 1.98 V | 9.65 dB | 1682 MHz | 80.7 deg | 0.60 mV | 1 | 50.00 mV | 1.78 | 1.09 |
+
+After the threshold phases were built, the selftest bench was run again at
+ff, 1.62 V, 100 C, low resistors (c72d000, no mismatch). It passed, with the
+output 22.1 mV beyond the reference in the threshold reads against 41.3 mV
+at ff_cold, so that crossing has the least self-test margin (datasheet,
+section 7.4).
 
 Every binding row holds at every crossing, and the gain keeps 0.8 dB of
 margin over 7 dB at the slow, hot, low-resistor crossing. The load's Q
@@ -283,17 +302,19 @@ design is not signed off.
 
 | Configuration | Kind | Judges |
 |---|---|---|
-| signoff/rx_gain.toml | models | every row of the specification, on the extracted core with the test path, bias and comparator from their schematics, and the four planted faults |
+| signoff/rx_gain.toml | models | every row of the specification, on the extracted core with the test path, bias and comparator from their schematics, and the five planted faults |
 | signoff/rx_core.toml | analog | rx_core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the row core_gain and the layout fault |
 
 The time each bench takes at tt on one thread, on the extracted core, each
 run alone with `signoff sim signoff/rx_gain.toml BENCH --corner tt --samples
 0` on 2026-12-23 and timed as a whole command, is given in the following
-table. The whole of `.ci/run` on a clean clone of main at 4790857, beside
+table. The whole of `.ci/run` on a clean clone of main at c72d000, beside
 a copy of shared/, with an empty HOME (the venv, the netlists, the layout,
 the model, pytest and `signoff run` on both configurations with their
-faults), took 16 min 46 s on 2026-12-23, with the benches of each corner run
-in parallel by signoff.
+faults), took 29 min 23 s on 2026-12-23, with the benches of each corner run
+in parallel by signoff. The rx_gain rows took 818 s and its five faults
+869 s, most of that the low-gain fault, which runs the selftest bench at the
+four corners one after another.
 
 | Bench | Analyses | Time |
 |---|---|---|
@@ -302,13 +323,15 @@ in parallel by signoff.
 | cmfb | two AC sweeps | 6 s |
 | step | 14 ns transient at 2 ps | 28 s |
 | startup | 2 us transient at 1 ns | 17 s |
-| selftest | 760 ns transient at 50 ps, gate-level sequencer | 348 s |
+| selftest | 960 ns transient, steps up to 250 ps, gate-level sequencer | 147 s |
 | power | 600 ns transient at 1 ns, gate-level sequencer | 16 s |
 | offset | two operating points | 4 s |
 | hd3 | AC point, then two 70 ns transients at 5 ps | 81 s |
 | loadq | nine operating points, each with two AC points | 6 s |
 | headroom | nine operating points, schematic leaves | 3 s |
-| test_step | 330 ns transient at 100 ps | 8 s |
+| test_step | 650 ns transient at 100 ps | 13 s |
+| cmp_offset | 7.2 us transient at 100 ps, comparator alone | 22 s |
+| cmp_threshold | 4.2 us transient, steps up to 250 ps, core, test gate and comparator | 142 s |
 | noise | noise analysis, 200 kHz to 2 GHz | 5 s |
 | loadq_tracking | nine operating points for each of two cores, schematic leaves | 3 s |
 | model | block runs (AC, DC sweep, 41 ns transient, 50 ns PRBS9 through the channel), fit, model AC sweep, model and transistor PRBS7 eyes | 108 s |
@@ -316,14 +339,15 @@ in parallel by signoff.
 | flow | OpenROAD flow, Verilog to routed layout, slow and fast corners | 58 s |
 | core_gain (signoff/rx_core.toml) | AC sweep, 100 kHz to 1 GHz | 2 s |
 
-The times of ac to loadq_tracking were taken on 2026-12-23 on the core
-redrawn for the third load, one bench after another with `-j 1`, while a
-model record ran its PRBS15 transient on another core. They are about twice
-those of the second load for the transient benches (step 14 s before, eye
-55 s, selftest 140 s), and the share of that from the new step amplifier and
-load against the machine's load at the time was not measured. Those of
-model, logic, flow and core_gain are from the second or first load revision
-and were not taken again.
+The times of selftest, test_step, cmp_offset and cmp_threshold were taken
+at c72d000, one after another with `-j 1`, while the last fault of a
+`.ci/run` used one other core. The selftest bench caps its time step at
+250 ps instead of 50 ps, which gave the same reads and comparator inputs
+within 0.01 mV at ss_cold in half the time. The times of ac to
+loadq_tracking were taken on the third load before the threshold phases,
+one bench after another with `-j 1`, while a model record ran on another
+core. Those of model, logic, flow and core_gain are from the second or first
+load revision and were not taken again.
 
 ## 5. Layout of the repository
 
