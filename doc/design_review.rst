@@ -334,9 +334,9 @@ of R-10 are made now.
        bias among what the self-test cannot see. A self-test that reads each
        step against a ratiometric gain threshold follows (the architecture,
        section 15).
-     - The claim is withdrawn now. The test that proves gain (selftest at
-       every corner, selftest_yield and a planted low-gain fault) is planned
-       and not yet built.
+     - The claim is withdrawn. The test that proves gain was built at
+       c72d000: selftest at every corner, selftest_yield, and the planted
+       low-gain fault, caught by the selftest row (DR-19).
    * - R-9
      - model
      - The model's PRBS7 eye lies up to 6.9 points above the transistors'
