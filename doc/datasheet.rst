@@ -389,7 +389,7 @@ in the following table, all at ff_cold.
 Term                                                Value         Source
 =================================================== ============= ==============================================
 least output step, threshold reads                  130.1 mV      selftest bench, extracted core, no mismatch
-stage offset at the output, sigma                   8.03 mV       offset bench, 40 samples (3.02 mV at the input)
+stage offset at the output, sigma                   8.03 mV       offset bench, 40 samples, 3.02 mV times 2.66
 comparator offset with the reference pair, sigma    6.37 mV       cmp_offset bench, 40 samples
 comparator threshold error at V_T, sigma            0.83 mV       cmp_offset bench, 40 samples
 combined offset sigma                               10.3 mV       root sum of squares
@@ -405,7 +405,8 @@ die at ff_cold fails when its combined offset exceeds 40.7 mV, near
 4 sigma, so fewer than 1 in 10,000 good dies are expected to fail there. The
 selftest_yield row holds this over 20 mismatch samples at ff_cold. The
 threshold error is the spread of the trip against an ideal V_T less that of
-the offset, from the same 40 samples (``signoff sim`` of 2026-12-23); the
+the offset, from the same 40 samples (``signoff sim`` of 2026-12-23). The
+stage's offset at the input is scaled by its gain at ff_cold (8.49 dB). The
 other terms come from the sign-off run of section 4.
 
 7.4 What a pass proves

@@ -132,7 +132,7 @@ C {lab_pin.sym} 2120 420 0 0 {name=l73 lab=ck}
 C {lab_pin.sym} 2080 450 0 0 {name=l74 lab=ckb}
 C {lab_pin.sym} 2120 480 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 2120 450 0 0 {name=l76 lab=vss}
-T {driver of M0 and six precharge gates} 2150 440 0 0 0.2 0.2 {}
+T {driver of M0 and four precharge gates} 2150 440 0 0 0.2 0.2 {}
 T {Buffers, the same load on op and on} 1500 640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 750 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 720 0 0 {name=l77 lab=vdd}
