@@ -56,7 +56,7 @@ CORE     := rx_pair rx_load rx_cmfb
 
 layout: $(BUILD)/layout/rx_core.gds $(BUILD)/rx_core.spice
 
-$(BUILD)/layout/rx_core.gds: layout/rx_core.tcl
+$(BUILD)/layout/rx_core.gds: layout/rx_core.tcl layout/lib.tcl
 	@mkdir -p $(@D)
 	$(MAGIC) layout/rx_core.tcl < /dev/null
 	@test -s $@
