@@ -56,8 +56,11 @@ CORE     := rx_pair rx_load rx_cmfb
 
 layout: $(BUILD)/layout/rx_core.gds $(BUILD)/rx_core.spice
 
+# Magic exits 0 after a Tcl error, so the old GDS goes first and a failed
+# script leaves none
 $(BUILD)/layout/rx_core.gds: layout/rx_core.tcl layout/lib.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	$(MAGIC) layout/rx_core.tcl < /dev/null
 	@test -s $@
 
