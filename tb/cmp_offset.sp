@@ -12,8 +12,8 @@ Xcmp     inp inn refp refn clk dout test_en vdd 0                          rx_st
 
 * The input difference ramps up, down, and up again about V_T, by 1 mV a
 * clock. The references sit at vcm_ref, then at +/- V_T / 2 from 4.8 us.
-Vramp    ramp    0  pwl(0 -60m  2400n 60m  4800n -60m  4800.1n 30m  7200n 150m)
-Vthr     vt      0  pwl(0 0  4800n 0  4800.1n 90m)
+Vramp    ramp    0  pwl(0 -60m  2400n 60m  4800n -60m  4800.1n 20m  7200n 140m)
+Vthr     vt      0  pwl(0 0  4800n 0  4800.1n 80m)
 Bp       inp     0  v = v(vcm_ref) + v(ramp) / 2
 Bn       inn     0  v = v(vcm_ref) - v(ramp) / 2
 Brp      refp    0  v = v(vcm_ref) + v(vt) / 2
@@ -44,7 +44,7 @@ meas tran thr_trip find v(ramp) at=$&thr_edge
 
 let offset_mv = (up_trip + down_trip) / 2 * 1e3
 let hysteresis_mv = (up_trip - down_trip - 1m) * 1e3
-let threshold_error_mv = (thr_trip - 0.5m - 90m) * 1e3 - offset_mv
+let threshold_error_mv = (thr_trip - 0.5m - 80m) * 1e3 - offset_mv
 echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
 echo "threshold_error_mv = $&threshold_error_mv"

@@ -66,36 +66,36 @@ C {lab_pin.sym} 1020 630 0 0 {name=l31 lab=xn}
 C {lab_pin.sym} 1020 600 0 0 {name=l32 lab=vdd}
 T {same as M9} 1050 590 0 0 0.2 0.2 {}
 T {Input and reference pairs} 400 640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=M1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 750 0 0 {name=M1 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 720 0 0 {name=l33 lab=xp}
-C {lab_pin.sym} 380 750 0 0 {name=l34 lab=inp}
+C {lab_pin.sym} 380 750 0 0 {name=l34 lab=gip}
 C {lab_pin.sym} 420 780 0 0 {name=l35 lab=tail}
 C {lab_pin.sym} 420 750 0 0 {name=l36 lab=vss}
-T {input at 2 um2, 6.4 mV sigma with the reference pair} 450 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {input at 8 um2, 2.6 mV sigma with the reference pair at 1.62 V, 100 C} 450 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=M2 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 720 0 0 {name=l37 lab=xn}
-C {lab_pin.sym} 980 750 0 0 {name=l38 lab=inn}
+C {lab_pin.sym} 980 750 0 0 {name=l38 lab=gin}
 C {lab_pin.sym} 1020 780 0 0 {name=l39 lab=tail}
 C {lab_pin.sym} 1020 750 0 0 {name=l40 lab=vss}
 T {same as M1, drawn as a matched pair} 1050 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M33 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=M33 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 870 0 0 {name=l41 lab=xp}
 C {lab_pin.sym} 380 900 0 0 {name=l42 lab=refn}
-C {lab_pin.sym} 420 930 0 0 {name=l43 lab=tail}
+C {lab_pin.sym} 420 930 0 0 {name=l43 lab=tailr}
 C {lab_pin.sym} 420 900 0 0 {name=l44 lab=vss}
 T {reference pair, same as M1 so V_T keeps its ratio} 450 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=M34 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 900 0 0 {name=M34 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 870 0 0 {name=l45 lab=xn}
 C {lab_pin.sym} 980 900 0 0 {name=l46 lab=refp}
-C {lab_pin.sym} 1020 930 0 0 {name=l47 lab=tail}
+C {lab_pin.sym} 1020 930 0 0 {name=l47 lab=tailr}
 C {lab_pin.sym} 1020 900 0 0 {name=l48 lab=vss}
 T {same as M33} 1050 890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1050 0 0 {name=M0 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1050 0 0 {name=M0 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1020 0 0 {name=l49 lab=tail}
 C {lab_pin.sym} 380 1050 0 0 {name=l50 lab=ck}
-C {lab_pin.sym} 420 1080 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 420 1080 0 0 {name=l51 lab=csm}
 C {lab_pin.sym} 420 1050 0 0 {name=l52 lab=vss}
-T {tail kept at 4 um, 8 um gave no lower offset} 450 1040 0 0 0.2 0.2 {}
+T {switch of the main pair's tail, on with ck} 450 1040 0 0 0.2 0.2 {}
 T {Clock gate, ck = clk and test_en} 1500 40 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 150 0 0 {name=M11 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 120 0 0 {name=l53 lab=vdd}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 2120 420 0 0 {name=l73 lab=ck}
 C {lab_pin.sym} 2080 450 0 0 {name=l74 lab=ckb}
 C {lab_pin.sym} 2120 480 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 2120 450 0 0 {name=l76 lab=vss}
-T {driver of M0 and four precharge gates} 2150 440 0 0 0.2 0.2 {}
+T {driver of the two tail switches and four precharge gates} 2150 440 0 0 0.2 0.2 {}
 T {Buffers, the same load on op and on} 1500 640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 750 0 0 {name=M17 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 720 0 0 {name=l77 lab=vdd}
@@ -231,3 +231,102 @@ C {lab_pin.sym} 2980 1200 0 0 {name=l138 lab=dout}
 C {lab_pin.sym} 3020 1230 0 0 {name=l139 lab=vss}
 C {lab_pin.sym} 3020 1200 0 0 {name=l140 lab=vss}
 T {same as M27} 3050 1190 0 0 0.2 0.2 {}
+T {Input switches, open outside the test} 400 1140 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 1250 0 0 {name=M35 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 420 1220 0 0 {name=l900 lab=inp}
+C {lab_pin.sym} 380 1250 0 0 {name=l901 lab=test_en}
+C {lab_pin.sym} 420 1280 0 0 {name=l902 lab=gip}
+C {lab_pin.sym} 420 1250 0 0 {name=l903 lab=vss}
+T {native, like the reference switches; open, it leaves under 2 fF of the pairs on outp} 450 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1000 1250 0 0 {name=M37 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1020 1220 0 0 {name=l904 lab=inn}
+C {lab_pin.sym} 980 1250 0 0 {name=l905 lab=test_en}
+C {lab_pin.sym} 1020 1280 0 0 {name=l906 lab=gin}
+C {lab_pin.sym} 1020 1250 0 0 {name=l907 lab=vss}
+T {same as M35} 1050 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1400 0 0 {name=M36 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 0 {name=l908 lab=inp}
+C {lab_pin.sym} 380 1400 0 0 {name=l909 lab=ten_b}
+C {lab_pin.sym} 420 1430 0 0 {name=l910 lab=gip}
+C {lab_pin.sym} 420 1400 0 0 {name=l911 lab=vdd}
+T {lvt PMOS beside M35, as in the reference switches} 450 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1400 0 0 {name=M38 L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 1370 0 0 {name=l912 lab=inn}
+C {lab_pin.sym} 980 1400 0 0 {name=l913 lab=ten_b}
+C {lab_pin.sym} 1020 1430 0 0 {name=l914 lab=gin}
+C {lab_pin.sym} 1020 1400 0 0 {name=l915 lab=vdd}
+T {same as M36} 1050 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 1550 0 0 {name=M39 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 420 1520 0 0 {name=l916 lab=gip}
+C {lab_pin.sym} 380 1550 0 0 {name=l917 lab=ten_b}
+C {lab_pin.sym} 420 1580 0 0 {name=l918 lab=refn}
+C {lab_pin.sym} 420 1550 0 0 {name=l919 lab=vss}
+T {holds gip at refn, vcm_ref outside the test; a tie to vss lets the native M35 conduct} 450 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1000 1550 0 0 {name=M40 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1020 1520 0 0 {name=l920 lab=gin}
+C {lab_pin.sym} 980 1550 0 0 {name=l921 lab=ten_b}
+C {lab_pin.sym} 1020 1580 0 0 {name=l922 lab=refp}
+C {lab_pin.sym} 1020 1550 0 0 {name=l923 lab=vss}
+T {same as M39} 1050 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1700 0 0 {name=M43 L=8 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1670 0 0 {name=l924 lab=vss}
+C {lab_pin.sym} 380 1700 0 0 {name=l925 lab=gip}
+C {lab_pin.sym} 420 1730 0 0 {name=l926 lab=vss}
+C {lab_pin.sym} 420 1700 0 0 {name=l927 lab=vss}
+T {MOS capacitor near 230 fF; with half of it the kickback dip added 0.5 mV of offset} 450 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1700 0 0 {name=M44 L=8 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1670 0 0 {name=l928 lab=vss}
+C {lab_pin.sym} 980 1700 0 0 {name=l929 lab=gin}
+C {lab_pin.sym} 1020 1730 0 0 {name=l930 lab=vss}
+C {lab_pin.sym} 1020 1700 0 0 {name=l931 lab=vss}
+T {same as M43} 1050 1690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1850 0 0 {name=M41 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1820 0 0 {name=l932 lab=vdd}
+C {lab_pin.sym} 380 1850 0 0 {name=l933 lab=test_en}
+C {lab_pin.sym} 420 1880 0 0 {name=l934 lab=ten_b}
+C {lab_pin.sym} 420 1850 0 0 {name=l935 lab=vdd}
+T {test_en inverter, logic size} 450 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1850 0 0 {name=M42 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1820 0 0 {name=l936 lab=ten_b}
+C {lab_pin.sym} 980 1850 0 0 {name=l937 lab=test_en}
+C {lab_pin.sym} 1020 1880 0 0 {name=l938 lab=vss}
+C {lab_pin.sym} 1020 1850 0 0 {name=l939 lab=vss}
+T {inverter pull-down, minimum} 1050 1840 0 0 0.2 0.2 {}
+T {Tails, a fixed current for each pair} 400 1940 0 0 0.4 0.4 {}
+T {A shared tail let the pair at the higher common mode take more current and gain, so the trip} 400 1970 0 0 0.2 0.2 {}
+T {followed the outputs' common-mode error. Each pair now steers a current of its own.} 400 2000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2100 0 0 {name=M45 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2070 0 0 {name=l950 lab=tailr}
+C {lab_pin.sym} 980 2100 0 0 {name=l951 lab=ck}
+C {lab_pin.sym} 1020 2130 0 0 {name=l952 lab=csr}
+C {lab_pin.sym} 1020 2100 0 0 {name=l953 lab=vss}
+T {same as M0, for the reference pair} 1050 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2250 0 0 {name=M46 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2220 0 0 {name=l954 lab=csm}
+C {lab_pin.sym} 380 2250 0 0 {name=l955 lab=vb}
+C {lab_pin.sym} 420 2280 0 0 {name=l956 lab=vss}
+C {lab_pin.sym} 420 2250 0 0 {name=l957 lab=vss}
+T {current source of the main pair, four times M48} 450 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2250 0 0 {name=M47 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2220 0 0 {name=l958 lab=csr}
+C {lab_pin.sym} 980 2250 0 0 {name=l959 lab=vb}
+C {lab_pin.sym} 1020 2280 0 0 {name=l960 lab=vss}
+C {lab_pin.sym} 1020 2250 0 0 {name=l961 lab=vss}
+T {same as M46, for the reference pair} 1050 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=M48 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 0 {name=l962 lab=vb}
+C {lab_pin.sym} 380 2400 0 0 {name=l963 lab=vb}
+C {lab_pin.sym} 420 2430 0 0 {name=l964 lab=vss}
+C {lab_pin.sym} 420 2400 0 0 {name=l965 lab=vss}
+T {bias diode, near 30 uA at 1.8 V} 450 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=M49 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2370 0 0 {name=l966 lab=vdd}
+C {lab_pin.sym} 980 2400 0 0 {name=l967 lab=ten_b}
+C {lab_pin.sym} 1020 2430 0 0 {name=l968 lab=vbr}
+C {lab_pin.sym} 1020 2400 0 0 {name=l969 lab=vdd}
+T {bias on only in test mode} 1050 2390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2550 0 0 {name=R1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2520 0 0 {name=l990 lab=vbr}
+C {lab_pin.sym} 400 2580 0 0 {name=l991 lab=vb}
+C {lab_pin.sym} 380 2550 0 0 {name=l992 lab=vss}
+T {37 kohm sets the bias; its corner moves both tails alike, so the trip keeps its ratio} 450 2540 0 0 0.2 0.2 {}
