@@ -15,7 +15,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all python netlists benches layout layout-png model model-fits model-prbs15 \
-        model-swing plots tt crossings input-cm test clean
+        model-swing plots tt crossings input-cm selftest-yield test clean
 
 all: python netlists sequencer benches layout model
 
@@ -170,6 +170,22 @@ input-cm: all $(INPUT_CM_DECKS)
 	    --samples 0 --out $(BUILD)/input_cm/ff_hot || status=1; \
 	signoff sim tb/input_cm.toml ac_partner eye_partner --corner ss_cold \
 	    --samples 0 --out $(BUILD)/input_cm/partner || status=1; \
+	exit $$status
+
+# The self-test over 40 mismatch samples at fast transistors, 1.62 V, 100 C
+# and low resistors, where its margin is least. The record keeps every
+# sample, failures too.
+SELFTEST_RUNS      := $(BUILD)/selftest_yield
+SELFTEST_CONDITION := ff_cold_temp_100_vdd_1.62
+
+selftest-yield: all
+	@status=0; \
+	signoff sim signoff/rx_gain.toml selftest --corner ff_cold --samples 40 \
+	    --out $(SELFTEST_RUNS) || status=1; \
+	python3 measure/selftest_record.py --runs $(SELFTEST_RUNS)/spec/selftest \
+	    --condition $(SELFTEST_CONDITION) \
+	    --source "signoff sim signoff/rx_gain.toml selftest --corner ff_cold --samples 40" \
+	    --out doc/records/selftest_yield.rst || status=1; \
 	exit $$status
 
 test: all

@@ -293,6 +293,71 @@ read right), and the selftest_yield row could not see it. MOS capacitors of
 outputs, and the trip now lies 0.7 to 1.5 % above V_T at every corner. The trip
 is held by the selftest_trip rows.
 
+1.22 Threshold taps off the outputs' common mode
+-----------------------------------------------
+
+At fast transistors, 1.62 V, 100 C and low resistors one of eight mismatch
+samples failed the self-test, reading 1 in every negative threshold read
+with 19.7 mV of overdrive (selftest bench, extracted core, 2026-12-24). The
+ladder's middle hung from vdd through 14.4 units and sat where its sink
+left it, so a mismatch of a few percent between the sink and the reference
+string moved refp and refn in common mode by 0.72 V times that mismatch,
+57 mV in that sample. The reference pair, sharing the comparator's tail,
+then took more of its current and gain, and the trip moved by 18 mV. The
+ladder's middle is now vcm_ref itself (doc/records/selftest_false_fail.rst).
+
+1.23 Larger comparator pairs on the outputs
+-------------------------------------------
+
+Input pairs of 12/0.5 um straight on outp and outn cut the comparator's
+offset sigma from 5.68 to 3.44 mV (cmp_offset, 40 samples, ff, 1.62 V,
+100 C), but the eye at ss_hot fell from 45.8 to 44.7 % (schematic test
+path, extracted core). Open native and lvt switches now keep the pairs off
+the outputs outside the test, with under 2 fF of idle load against 4.8 fF
+for the first 4/0.5 um pairs, and the eye at ss_hot is 46.2 %.
+
+1.24 Idle tie of the switched inputs to vss
+-------------------------------------------
+
+The first switched inputs held the comparator's gates at vss outside the
+test. A native switch with its gate and source at 0 V still conducts, so
+outp and outn leaked to vss and the eye's DC swing at ss_hot fell from
+564.4 to 560.9 mV. The gates now rest on refn and refp, which sit at
+vcm_ref outside the test, and the switch sees a gate 0.9 V or more below
+its source.
+
+1.25 Kickback on the switched gates
+-----------------------------------
+
+Behind a switch, the main pair's gates dip with the kickback at each
+decision, and with 117 fF on each gate the offset sigma rose from 3.44 to
+3.97 mV (cmp_offset, 40 samples, 12/0.5 um pairs). The gates now carry
+about 230 fF each and the pairs are 16/0.5 um.
+
+1.26 Trip off V_T with unequal holds
+------------------------------------
+
+With 230 fF on the switched gates and the 117 fF of the reference holds,
+the trip fell to 69.0 to 72.6 mV against a V_T of 80 mV (cmp_threshold at
+the four corners), because the reference gates dipped more in each
+decision and the reference pair lost gain. The reference holds are now
+230 fF too.
+
+1.27 Trip following the outputs' common-mode error
+--------------------------------------------------
+
+With equal holds the trip still lay from 0.5 % under to 6.1 % over V_T,
+most over it at the slow corners. The outputs sit 4 to 9 mV under vcm_ref there (the CMFB's
+error) while the taps sit at vcm_ref, and with one tail for both pairs the
+pair at the higher common mode took more current and gain, about 0.55 mV
+of trip per mV of common-mode difference. Moving the ladder's middle by the
+same 9.1 mV at ss_hot, on a copy of the deck, put the trip within 0.6 % of
+V_T. A stronger shared tail (16 um) changed the trip by under 1 mV and
+raised the offset to 4.08 mV, and 8/1 um pairs halved the slope but left
+4.18 mV of offset. Each pair now has a tail switch and a current source of
+its own, so its current does not depend on its common mode, and the trip
+lies within 1.6 % of V_T at the four corners with 2.57 mV of offset.
+
 2. Benches
 ==========
 
