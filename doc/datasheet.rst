@@ -27,8 +27,8 @@ device stays in saturation and the gyrator's current holds from 1.62 to
 A self-test path isolates the input, applies differential steps of +50 mV
 and -50 mV ((vdd - vcm_ref) / 14.4, set by a resistor ratio), and reads the
 output with a StrongARM comparator, first for its sign and then against a
-threshold of 1.8 times the step from the same ladder. A pass therefore shows
-a DC gain of at least 5.1 dB. A small sequencer runs the test from
+threshold of 1.6 times the step from the same ladder. A pass therefore shows
+a DC gain of at least 3.8 dB. A small sequencer runs the test from
 test_start and reports on test_pass.
 
 The blocks are shown in the following diagram. rx_bias feeds every analog
@@ -66,7 +66,7 @@ Pin        Type        Level               Function
 vdd, vss   supply      1.62 to 1.98 V      one supply for the analog blocks and the logic
 inp, inn   analog in   vcm_ref +/- 50 mV   signal input from the channel
 outp, outn analog out  common mode vcm_ref drives the next stage and the comparator
-vcm_ref    analog in   vdd - V_CM          common-mode target, drives gates only
+vcm_ref    analog in   vdd - V_CM          common-mode target, the test ladder's middle
 iref       analog in   50 uA into the pin  reference current, sourced from vdd
 clk        digital in  50 MHz, test only   comparator and sequencer clock
 rst_n      digital in  low resets          asynchronous reset of every flip-flop
@@ -103,6 +103,11 @@ takes its common mode from this die's vcm_ref. A partner at 1.98 V (1.26 V)
 driving this stage at 1.62 V and ss_cold was run once and held every row
 (10.48 dB, 1118 MHz, eye 43.2 %), which is margin and not a guaranteed
 condition.
+
+vcm_ref drives only gates in normal operation. During the self-test it is
+also the middle of the step ladder and takes the difference between the
+ladder's two half currents, under 1 uA, so its source must hold its level
+within a few mV against that current.
 
 The corners used are given in the following table.
 
@@ -340,33 +345,41 @@ The comparator has a second input pair (the reference pair, the same size as
 the main pair) whose drains sum with the main pair's, so it decides the sign
 of (outp - outn) - (refp - refn). rx_testgate holds refp and refn at vcm_ref
 in the sign phases, and in the threshold phases switches them to two taps of
-the step's ladder, 0.9 ladder units above and below its middle, in the order
-of the step's sign. V_T is thus 1.8 times the step, a resistor ratio of
-vdd - vcm_ref that follows the step over corner and supply, and the gain
-threshold G_T is 1.8 (5.1 dB).
+the step's ladder, 0.8 ladder units above and below its middle, in the order
+of the step's sign. V_T is thus 1.6 times the step (80 mV), a resistor ratio
+of vdd - vcm_ref that follows the step over corner and supply, and the gain
+threshold G_T is 1.6 (4.1 dB).
 
-Three details keep the comparator's trip at V_T with the clock running. The
-ladder's top switch is wide, so the middle of the ladder, and the reference
-pair's common mode with it, sit at vcm_ref as the outputs do. MOS
-capacitors of about 120 fF on refp and refn make the reference pair's gates
-dip with the kickback as the outputs do. A 1 pF capacitor across the two
-taps takes the kickback off the ladder. V_T at each corner is given in the
-following table: the ladder's V_T (test_step bench, comparator idle), and the
-output difference at which the comparator trips (cmp_threshold bench, the
-stage's input ramped behind the core with the clock running).
+Four details keep the comparator's trip at V_T. The ladder's middle is
+vcm_ref itself, so the taps' common mode does not move with the mismatch of
+the ladder's sink (the pin carries that mismatch, under 1 uA, in test mode
+only). Each pair has a tail switch and a current source of its own, so a
+common-mode difference between the outputs and the taps (the common-mode
+loop leaves the outputs up to 9 mV under vcm_ref) does not move the split of
+current and gain between the pairs. The main pair sits behind native and
+lvt switches that are open outside the test, with a MOS capacitor of about
+230 fF on each gate, and the reference nodes carry the same capacitance, so
+both pairs' gates dip alike with the kickback. A 1 pF capacitor across the
+two taps takes the kickback off the ladder. V_T at each corner is given in
+the following table: the ladder's V_T (test_step bench, comparator idle),
+and the output difference at which the comparator trips (cmp_threshold
+bench, the stage's input ramped behind the core with the clock running).
 
-========= ============== ============== ================= =================
-Corner    Ladder, +V_T   Ladder, -V_T   Trip against +V_T Trip against -V_T
-========= ============== ============== ================= =================
-tt        90.02 mV       -90.02 mV      90.42 mV          -89.68 mV
-ss_cold   90.01 mV       -90.01 mV      90.80 mV          -90.80 mV
-ss_hot    90.22 mV       -90.22 mV      90.86 mV          -90.86 mV
-ff_cold   89.87 mV       -89.87 mV      89.40 mV          -89.40 mV
-========= ============== ============== ================= =================
+============================ ============== ============== ================= =================
+Condition                    Ladder, +V_T   Ladder, -V_T   Trip against +V_T Trip against -V_T
+============================ ============== ============== ================= =================
+tt                           79.90 mV       -79.90 mV      80.18 mV          -80.18 mV
+ss_cold                      79.89 mV       -79.89 mV      81.30 mV          -81.30 mV
+ss_hot                       79.99 mV       -79.99 mV      81.47 mV          -81.47 mV
+ff_cold                      79.83 mV       -79.83 mV      80.18 mV          -80.18 mV
+ff, 1.62 V, 100 C, low res.  79.79 mV       -79.79 mV      79.94 mV          -79.94 mV
+============================ ============== ============== ================= =================
 
 The trip is found to 0.7 mV, the move of the output in one clock of the
 ramp. The rows test_threshold_pos and _neg hold the ladder's V_T, and
-selftest_trip_pos and _neg the trip, each within 3 % of 90 mV.
+selftest_trip_pos and _neg the trip, each within 3 % of 80 mV at the four
+corners. The last line comes from ``signoff sim`` of the same benches at
+that condition, outside the sign-off run.
 
 A read straight after a change of phase sees neither the last decision nor
 the last reference. The comparator's trip on a falling ramp equals that on a
@@ -379,35 +392,44 @@ phase (edges 7, 15, 23 and 31) included.
 7.3 Offset budget and guard band
 --------------------------------
 
-G_T is set by the offsets at the least good gain, ff_cold. A die passes when
-its output step exceeds the trip plus its combined offset, so the margin of
-the least good output step over the trip must be 3.5 sigma of that offset
-or more, with the trip at the top of its 3 % tolerance. The terms are given
-in the following table, all at ff_cold.
+G_T is set by the offsets at the least good gain over the corners and the
+crossings, which is at fast transistors, 1.62 V, 100 C and low resistors
+(7.08 dB). A die passes when its output step exceeds the trip plus its
+combined offset, so the margin of the least good output step over the trip
+must be 3.5 sigma of that offset or more, with the trip at the top of its
+3 % tolerance. The terms are given in the following table, all at that
+condition.
 
-=================================================== ============= ==============================================
+=================================================== ============= ==================================================
 Term                                                Value         Source
-=================================================== ============= ==============================================
-least output step, threshold reads                  130.1 mV      selftest bench, extracted core, no mismatch
-stage offset at the output, sigma                   8.03 mV       offset bench, 40 samples, 3.02 mV times 2.66
-comparator offset with the reference pair, sigma    6.37 mV       cmp_offset bench, 40 samples
-comparator threshold error at V_T, sigma            0.83 mV       cmp_offset bench, 40 samples
-combined offset sigma                               10.3 mV       root sum of squares
-3.5 sigma                                           36.0 mV
-trip against V_T, and the top of its tolerance      89.4, 92.7 mV cmp_threshold bench, selftest_trip rows
-margin over the trip, and over the top              40.7, 37.4 mV 3.96 and 3.64 sigma
-=================================================== ============= ==============================================
+=================================================== ============= ==================================================
+output step, threshold reads                        111.8 mV      selftest bench, extracted core, no mismatch
+stage offset at the output, sigma                   6.98 mV       offset bench, 40 samples, 3.09 mV times 2.26
+comparator offset with the reference pair, sigma    2.55 mV       cmp_offset bench, 40 samples
+comparator threshold error at V_T, sigma            2.20 mV       cmp_offset bench, 40 samples
+combined offset sigma                               7.75 mV       root sum of squares
+3.5 sigma                                           27.1 mV
+trip against V_T, and the top of its tolerance      79.9, 82.4 mV cmp_threshold bench, selftest_trip rows
+margin over the trip, and over the top              31.9, 29.4 mV 4.1 and 3.8 sigma
+=================================================== ============= ==================================================
 
 The largest trip that keeps 3.5 sigma at the top of its tolerance is
-91.3 mV, so the ladder's 1.8 units (90 mV) are taken. A larger comparator
-would buy little, because the stage's own offset is the larger term. A good
-die at ff_cold fails when its combined offset exceeds 40.7 mV, near
-4 sigma, so fewer than 1 in 10,000 good dies are expected to fail there. The
-selftest_yield row holds this over 20 mismatch samples at ff_cold. The
-threshold error is the spread of the trip against an ideal V_T less that of
-the offset, from the same 40 samples (``signoff sim`` of 2026-12-23). The
-stage's offset at the input is scaled by its gain at ff_cold (8.49 dB). The
-other terms come from the sign-off run of section 4.
+82.2 mV, so G_T is 1.6, the nearest ratio below it that the ladder makes
+from whole unit resistors (0.3 units between each tap and the step's end).
+The stage's offset is the larger term, and the comparator's offset and
+threshold error together add under 1 mV to the combined sigma. The threshold
+error is the spread of the trip against an ideal V_T less that of the
+offset, from the same 40 samples, and comes mainly from the match of the two
+tail current sources. The offsets and the gain come from the sign-off run of
+section 4, the output step and the trip from ``signoff sim`` of the selftest
+and cmp_threshold benches at that condition on 2026-12-24.
+
+A good die at that condition fails only when its combined offset exceeds
+29.4 mV (3.8 sigma) in one of the two threshold phases, so about 1.4 in
+10,000 good dies can fail the test there, and fewer than 1 in 10,000 at
+every other condition. The selftest_yield row holds the self-test over 20
+mismatch samples at that condition, and the record of 40 samples there
+(doc/records/selftest_yield.rst, ``make selftest-yield``) gives each sample.
 
 7.4 What a pass proves
 ----------------------
@@ -417,21 +439,23 @@ phases read right only when G times the step exceeds V_T plus the offset's
 magnitude. A pass therefore proves that the stage's DC gain, at the test's
 own operating point (a 50 mV step from the ladder, inputs at vcm_ref, read
 80 ns after the step), is at least G_T, whatever the offset. The offset can
-only make a good die fail. The comparator's trip lies between 0.7 % under
-and 1.0 % over 90 mV at the four corners, and its rows hold 3 %, so the
-proven gain is 1.8 less 3 % at worst (4.85 dB). A pass also shows that the
-pair, both loads and the common-mode loop hold an operating point, and that
-the step ladder, the step and reference gates, the comparator, the clock gate
-and the sequencer work. A stuck, inverted or step-blind output fails it.
+only make a good die fail. The comparator's trip lies between 0.2 % and
+1.6 % over the ladder's V_T, and its rows hold 3 % of 80 mV, so the proven
+gain is 1.6 less 3 % at worst (3.8 dB). A pass also shows that the pair, both loads and the
+common-mode loop hold an operating point, and that the step ladder, the step
+and reference gates, the comparator, the clock gate and the sequencer work.
+A stuck, inverted or step-blind output fails it.
 
-A stage whose degeneration resistors are 14 um long instead of 2.15 um
-(3.6 to 4.2 dB of gain on the extracted core, every loop still working)
-passes the sign phases and fails the threshold phases. It is a planted fault
-of the sign-off run, caught by the selftest row.
+A stage whose degeneration resistors are 18 um long instead of 2.15 um
+(2.4 to 2.9 dB of gain, the common-mode loop holding at every corner with
+77 deg or more of margin) passes the sign phases
+and fails the threshold phases. It is a planted fault of the sign-off run,
+caught by the selftest_ff_cold row at ff_cold, where its gain is least
+(2.4 dB, 1.7 dB under G_T).
 
 The self-test cannot see the following:
 
-- a gain between G_T (5.1 dB) and the gain row (6 dB), which passes;
+- a gain between G_T (4.1 dB) and the gain row (6 dB), which passes;
 - the bandwidth, the peaking, the load's Q and the eye, because the steps are
   read at DC after four cycles;
 - the pass gates' path from inp and inn, which is open during the test, and
@@ -441,18 +465,11 @@ The self-test cannot see the following:
 - the stage's own offset, unless it exceeds the amplified step less V_T;
 - anything in the next stage.
 
-At the crossing of fast transistors, 1.62 V, 100 C and low resistors the
-gain is lower than at ff_cold (7.08 dB in the crossings of the README, a run
-before the threshold phases were built). The selftest bench
-there (tb/crossings.toml, ff_hot_low_supply, without mismatch) passed with
-the output 22.1 mV beyond the reference in the threshold reads, which is
-2.1 sigma of the ff_cold budget. About 3 % of good dies can thus be expected
-to fail the self-test at that crossing. No mismatch samples were run there.
-
 8. Layout
 =========
 
-rx_core is drawn by layout/rx_core.tcl in Magic, 98.4 by 57.3 um
+rx_core is drawn in Magic by layout/rx_core.tcl, which takes its device
+placement, wires, vias, ties and labels from layout/lib.tcl, 98.4 by 57.3 um
 (5,637 um2), and passes the kit's KLayout DRC, Magic's full rules and LVS
 (``signoff run signoff/rx_core.toml`` of 2026-12-23). The pair is a
 common-centroid ABBA row with dummies, the degeneration resistors are
@@ -488,5 +505,15 @@ pins. The steps are the following.
    A level above vdd / 2 is a pass.
 7. To run the test again, take test_start low for at least two clk cycles and
    raise it again. rst_n low at any time ends the test and clears test_pass.
+
+The self-test is specified over the operating conditions of section 3:
+vdd from 1.62 to 1.98 V, the junction from 0 to 100 C, every process and
+resistor corner, and vcm_ref at vdd - 0.72 V within 20 mV. Its good-die yield
+is least at fast transistors, 1.62 V, 100 C and low resistors, where the gain
+is least. There, about 1.4 in 10,000 good dies are expected to fail, from an
+offset budget of 3.8 sigma (section 7.3). The selftest_yield row passed
+20 of 20 mismatch samples there, and the record doc/records/selftest_yield.rst
+gives 40 passes of 40 samples (least threshold margin 15.1 mV, ``make
+selftest-yield`` of 2026-12-24).
 
 What a pass proves and what the test cannot see are given in section 7.4.

@@ -595,3 +595,110 @@ on a copy of the project. Nothing was simulated in the review itself.
        V_th1 + V_ov1 - (vdd - ai) >= V_SDsat2, which 0.15 um fails
        (-86 mV) and 0.18 um meets.
      - load_m2_headroom_ff_hot, 131.8 mV
+
+9. Review of the drawing and peaking plan
+=========================================
+
+The plan to draw the bias tree, the test gate and the comparator, and the
+plan of the peaking mode, were read against the specification, the plan,
+the schematics, benches and records as built, and the sign-off tool's
+rules. Nothing was simulated in the review itself. DR-27 to DR-29 belong to
+work that is not built yet, and their rows say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-27
+     - blocks rows
+     - The headroom bench reads the step amplifier's devices inside
+       rx_testgate by their schematic names. Once rx_testgate is listed with
+       its layout, the tool replaces the deck's copy by the flat extraction,
+       the names no longer exist, and the headroom rows print nothing.
+     - A bench that reads devices inside a drawn block includes a
+       bench-only copy of the block's schematic, written by make, and says
+       its figures are from the schematic.
+     - Not built yet: it comes with the drawing of rx_testgate.
+   * - DR-28
+     - blocks rows
+     - Four times code 0's L puts the resonance of L with the output and ai
+       capacitance near 0.7 GHz at ss_hot, so L alone cannot give the boost
+       that the longest channel needs.
+     - The largest L keeps that resonance at 1 GHz or above, and the rest
+       of the boost comes from a code-biased MOS capacitance across the
+       degeneration.
+     - Not built yet: it comes with the peaking mode.
+   * - DR-29
+     - blocks rows
+     - Cutting M2's current for a larger L cuts J1's with it, and cm_ctl
+       lands 60 to 180 mV under the error amplifier's output range at ff,
+       1.98 V, 100 C.
+     - J1 is split into legs that the code turns off in the same ratio, or
+       L is raised through C1.
+     - Not built yet: it comes with the peaking mode.
+   * - DR-30
+     - margin
+     - At ff, 1.62 V, 100 C, low resistors the stage's gain is 7.08 dB and
+       the threshold reads kept 22.1 mV over a V_T of 90 mV, 2.2 sigma of
+       the combined offset, while selftest_yield ran at ff_cold, where the
+       margin was 41 mV.
+     - G_T is set from the offset budget at that condition, the least gain
+       over the corners and crossings. The comparator's offset is cut
+       below 4 mV first, the low-gain fault is chosen again, and
+       selftest_yield moves to that condition.
+     - G_T = 1.6 (V_T 80 mV, datasheet section 7.3). selftest_yield, 20
+       samples at ff, 1.62 V, 100 C: 1.00; cmp_offset_sigma there:
+       2.55 mV; selftest at every corner; the 40-sample record
+       doc/records/selftest_yield.rst. The fault is the degeneration at
+       18 um, 2.4 dB at ff_cold, caught by selftest_ff_cold.
+   * - DR-31
+     - CI
+     - CI took 29 min 23 s, half of it in the faults, where the low-gain
+       fault ran the self-test at four corners one after another, and the
+       drawing and peaking work adds more rows and samples.
+     - CPU time is budgeted per bench in the README, and the low-gain fault
+       is aimed at a row that holds the self-test at the one corner where
+       it is caught.
+     - selftest_ff_cold; the budget and the CI time in the README,
+       section 4
+
+10. Review of the third load and the self-test that proves gain
+================================================================
+
+The third load and the self-test that proves gain were read as netlists,
+records and waveforms, and CI was run on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Repair
+     - Covered by
+   * - R-17
+     - margin
+     - Eight mismatch samples at ff, 1.62 V, 100 C failed one good sample:
+       its negative threshold reads came out 1 with 19.7 mV of overdrive.
+     - The cause was the references' common mode, 57 mV over the outputs'
+       in that sample, from the mismatch of the ladder's sink, not kickback
+       (doc/records/selftest_false_fail.rst). The ladder's middle is now
+       vcm_ref, each comparator pair has a tail current of its own, and
+       DR-30's repair sets G_T at that condition.
+     - selftest_yield and cmp_offset_sigma at ff, 1.62 V, 100 C; the
+       40-sample record doc/records/selftest_yield.rst; selftest_trip_pos
+       and _neg within 1.6 % of V_T at the four corners
+   * - R-18
+     - documentation
+     - The datasheet's curves and the README's schematic figures were older
+       than the latest sign-off run.
+     - The plots and every figure are taken again from one named run once
+       the three blocks are drawn.
+     - Not done yet: it comes with the drawing of rx_bias, rx_testgate and
+       rx_strongarm.

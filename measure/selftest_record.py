@@ -6,6 +6,7 @@
 import argparse
 import re
 import sys
+import textwrap
 from datetime import date
 from pathlib import Path
 
@@ -84,6 +85,15 @@ def record(runs, condition, source):
         raise InputError(condition, "no sample gave figures")
     passed = sum(int(figures["pass"]) for _, figures in done)
     least = min(done, key=lambda run: run[1]["threshold_margin_mv"])
+    intro = (f"The self-test ran on {len(runs)} mismatch samples at the run condition "
+             f"{condition}, from ``{source}`` on {date.today().isoformat()} (the selftest "
+             "bench, extracted rx_core, the test path, bias and comparator from their "
+             "schematics). A margin is the comparator's input 0.4 ns before a decision, "
+             "signed so that a right read is positive, and is the least over the eight "
+             "reads of its kind.")
+    result = (f"{passed} of {len(runs)} samples passed, and {len(runs) - len(done)} gave "
+              f"no figures. The least threshold margin was "
+              f"{least[1]['threshold_margin_mv']:.1f} mV, in sample {least[0]}.")
     lines = [
         ".. " + "=" * 74,
         ".. selftest_yield.rst    self-test over mismatch samples, written by",
@@ -93,15 +103,9 @@ def record(runs, condition, source):
         "Self-test over mismatch samples",
         "===============================",
         "",
-        f"The self-test ran on {len(runs)} mismatch samples at {condition}, from",
-        f"{source} on {date.today().isoformat()} (the selftest bench, extracted",
-        "rx_core, the test path, bias and comparator from their schematics). A",
-        "margin is the comparator's input 0.4 ns before a decision, signed so that",
-        "a right read is positive, and is the least over the eight reads of its kind.",
+        textwrap.fill(intro, 76),
         "",
-        f"{passed} of {len(runs)} samples passed, and {len(runs) - len(done)} gave no figures.",
-        f"The least threshold margin was {least[1]['threshold_margin_mv']:.1f} mV, in sample",
-        f"{least[0]}.",
+        textwrap.fill(result, 76),
         "",
         "The following table gives each sample.",
         "",

@@ -55,7 +55,7 @@ def test_least_margin_in_either_order(tmp_path, margins):
     text = selftest_record.record(runs, CONDITION, "a test")
     least_sample = 2 if margins[1] < margins[0] else 1
     assert "2 of 2 samples passed" in text
-    assert f"11.5 mV, in sample\n{least_sample}." in text
+    assert f"11.5 mV, in sample {least_sample}." in " ".join(text.split())
 
 
 def test_samples_in_numeric_order(tmp_path):

@@ -10,8 +10,8 @@ at both ends of the supply. A self-test path isolates the input, applies
 50 mV differential steps of either sign ((vdd - vcm_ref) / 14.4, set by a
 resistor ratio so that the resistor corner cancels), and reads the output
 with a StrongARM comparator, first for its sign and then against a
-threshold of 1.8 times the step from the same ladder, so that a pass shows a
-DC gain of at least 5.1 dB. A small sequencer runs it from one pin.
+threshold of 1.6 times the step from the same ladder, so that a pass shows a
+DC gain of at least 3.8 dB. A small sequencer runs it from one pin.
 
 The datasheet, with the pins, operating conditions, every row with its run,
 the main curves, the self-test timing and the tester's procedure, is
@@ -42,7 +42,8 @@ drawn. rx_core is the part that is drawn and extracted.
 ## 2. Results
 
 rx_core (rx_pair, both rx_load and rx_cmfb) is drawn in Magic by
-layout/rx_core.tcl, 98.4 by 57.3 um (5,637 um2), and every bench simulates
+layout/rx_core.tcl with the primitives of layout/lib.tcl, 98.4 by 57.3 um
+(5,637 um2), and every bench simulates
 its capacitance-only extraction. rx_bias, rx_testgate, rx_strongarm and the
 gate-level sequencer are simulated from their schematics, as the
 specification allows for the test path. The layout is shown in
