@@ -125,50 +125,53 @@ ff_cold   ff      1.98 V 0 C   low
 
 The rows of the specification and of the project are given in the following
 table. Every value comes from the sign-off run inside ``.ci/run`` on a clean
-clone of main at c72d000 (2026-12-23, its spec/values.csv), with core_gain
+clone of main (CI_RUN_NAME, its spec/values.csv), with core_gain
 from ``signoff run signoff/rx_core.toml`` in the same run. "Extracted core"
 means that the benches simulated the Magic extraction of rx_core, with the
 test path, bias and comparator from their schematics. The worst value is the
-least favourable over the four corners.
+least favourable over the four corners. Note 1: selftest_yield and
+cmp_offset_sigma are judged at fast transistors, 1.62 V, 100 C and low
+resistors, the condition of least gain, run on the ff_cold corner.
 
 ========================= ================ ============ ============================ ======================== ======
 Row                       Limit            tt           Worst (corner)               Source                   Status
 ========================= ================ ============ ============================ ======================== ======
 gain                      at least 6 dB    9.40 dB      8.49 dB (ff_cold)            extracted core           met
-bandwidth                 at least 900 MHz 1757 MHz     1414 MHz (ss_cold)           extracted core           met
-eye                       at least 40 %    49.8 %       45.8 % (ss_hot)              extracted core           met
+bandwidth                 at least 900 MHz 1809 MHz     1450 MHz (ss_cold)           extracted core           met
+eye                       at least 40 %    50.0 %       46.2 % (ss_hot)              extracted core           met
 function_tt               0 bit errors     0            tt only                      extracted core           met
 function                  0 bit errors     0            0 (every corner)             extracted core           met
-cmfb_pm                   at least 50 deg  80.5 deg     78.4 deg (ff_cold)           extracted core           met
-settle                    at most 1000 ps  392 ps       500 ps (ss_hot)              extracted core           met
+cmfb_pm                   at least 50 deg  80.6 deg     78.4 deg (ff_cold)           extracted core           met
+settle                    at most 1000 ps  385 ps       490 ps (ss_hot)              extracted core           met
 startup                   at most 50 mV    3.02 mV      7.72 mV (ss_hot)             extracted core           met
 mismatch_yield            at least 0.95    ss_cold only 1.00 of 40 (ss_cold)         extracted core           met
 selftest                  1                1            1 (every corner)             extracted core and logic met
 power                     at most 5.2 mW   3.76 mW      tt only                      extracted core           met
-model_bw                  at most 10 %     2.99 %       7.41 % (ff_cold)             model and extracted core met
+model_bw                  at most 10 %     3.18 %       7.41 % (ff_cold)             model and extracted core met
 model_gain                at least 6 dB    9.40 dB      8.49 dB (ff_cold)            model                    met
-model_eye_err             at most 3 points 1.57         1.57 (tt)                    model and extracted core met
+model_eye_err             at most 3 points 1.48         1.48 (tt)                    model and extracted core met
 logic_bench               0 failures       0            no corners                   RTL in Icarus            met
 logic_reset               0 unknowns       0            no corners                   RTL in Icarus            met
 flow_violations           0                0            slow and fast                routed sequencer         met
 flow_setup                at least 0 ns    5.96 ns      slow and fast                routed sequencer         met
 flow_hold                 at least 0 ns    0.208 ns     slow and fast                routed sequencer         met
-offset_sigma (stretch)    at most 4 mV     3.03 mV      tt only, 40 samples          extracted core           met
-hd3 (stretch)             at most -35 dBc  -54.0 dBc    tt only                      extracted core           met
+offset_sigma (stretch)    at most 4 mV     2.91 mV      tt only, 40 samples          extracted core           met
+hd3 (stretch)             at most -35 dBc  -53.9 dBc    tt only                      extracted core           met
 load_headroom             at least 0 mV    156.5 mV     68.5 mV (ss_cold)            schematic leaves         met
 load_headroom_ff_hot      at least 0 mV    ff_cold only 131.7 mV (ff, 1.98 V, 100 C) schematic leaves         met
 load_q_least              at least 1       1.71         1.44 (ss_hot)                extracted core           met
 load_q_spread             at most 2        1.13         1.21 (ss_cold)               extracted core           met
 load_q_spread_ff_hot      at most 2        ff_cold only 1.17 (ff, 1.98 V, 100 C)     extracted core           met
 load_m2_headroom_ff_hot   at least 0 mV    ff_cold only 131.7 mV (ff, 1.98 V, 100 C) schematic leaves         met
-test_step_pos             45 to 55 mV      49.99 mV     49.92 mV (ff_cold)           extracted core           met
-test_step_neg             -55 to -45 mV    -50.01 mV    -49.93 mV (ff_cold)          extracted core           met
-test_threshold_pos        87.3 to 92.7 mV  90.02 mV     89.87 to 90.22 mV            extracted core           met
-test_threshold_neg        -92.7 to -87.3   -90.02 mV    -89.87 to -90.22 mV          extracted core           met
-selftest_trip_pos         87.3 to 92.7 mV  90.42 mV     89.40 to 90.86 mV            extracted core           met
-selftest_trip_neg         -92.7 to -87.3   -89.68 mV    -89.40 to -90.86 mV          extracted core           met
-selftest_yield            at least 0.95    ff_cold only 1.00 of 20 (ff_cold)         extracted core and logic met
-cmp_offset_sigma          at most 7 mV     ff_cold only 6.37 mV, 40 samples          comparator schematic     met
+test_step_pos             45 to 55 mV      49.93 mV     49.89 mV (ff_cold)           extracted core           met
+test_step_neg             -55 to -45 mV    -49.94 mV    -49.89 mV (ff_cold)          extracted core           met
+test_threshold_pos        77.6 to 82.4 mV  79.90 mV     79.83 to 79.99 mV            extracted core           met
+test_threshold_neg        -82.4 to -77.6   -79.90 mV    -79.83 to -79.99 mV          extracted core           met
+selftest_trip_pos         77.6 to 82.4 mV  80.18 mV     80.18 to 81.47 mV            extracted core           met
+selftest_trip_neg         -82.4 to -77.6   -80.18 mV    -80.18 to -81.47 mV          extracted core           met
+selftest_yield            at least 0.95    not run      1.00 of 20, note 1           extracted core and logic met
+selftest_ff_cold          1                ff_cold only 1 (ff_cold)                  extracted core and logic met
+cmp_offset_sigma          at most 4 mV     not run      2.55 mV of 40, note 1        comparator schematic     met
 cmp_hysteresis            -2 to 2 mV       0 mV         0 mV (every corner)          comparator schematic     met
 noise_res_share           at least 1 %     18.9 %       tt only                      extracted core           met
 core_gain                 at least 6 dB    9.33 dB      8.36 dB (ff_cold)            extracted core alone     met
@@ -182,17 +185,21 @@ positive.
 ============================= ========== ========== ========== ==========
 Row                           tt         ss_cold    ss_hot     ff_cold
 ============================= ========== ========== ========== ==========
-selftest_sign_margin          145.9 mV   156.7 mV   144.1 mV   131.5 mV
-selftest_threshold_margin     55.8 mV    68.2 mV    54.8 mV    41.3 mV
-selftest_reference            89.2 mV    89.6 mV    89.7 mV    88.7 mV
-offset_sigma_least_gain       not run    not run    not run    3.02 mV
+selftest_sign_margin          145.9 mV   157.7 mV   144.1 mV   131.6 mV
+selftest_threshold_margin     66.3 mV    78.2 mV    64.8 mV    51.8 mV
+selftest_reference            80.0 mV    80.1 mV    80.2 mV    79.9 mV
+offset_sigma_least_gain       not run    not run    not run    3.09 mV (1)
 ============================= ========== ========== ========== ==========
 
-The comparator was sized for the self-test's offset budget (section 7.3),
-and its larger input pair loads the outputs more than before: against the
-run before the threshold phases, the bandwidth at ss_cold fell from 1448 to
-1414 MHz, the eye at ss_hot from 46.1 to 45.8 % and the settling at ss_hot
-rose from 490 to 500 ps.
+(1) At fast transistors, 1.62 V, 100 C and low resistors, run on the
+ff_cold corner.
+
+The comparator was sized for the self-test's offset budget (section 7.3).
+Its main pair sits behind switches that are open outside the test, so it
+loads each output with under 2 fF in normal operation, against 4.8 fF for
+the smaller pair of the run at c72d000, and against that run the bandwidth
+at ss_cold rose from 1414 to 1450 MHz, the eye at ss_hot from 45.8 to 46.2 %
+and the settling at ss_hot fell from 500 to 490 ps.
 
 Every device of the loads, the tail and the amplifiers whose inputs sit at
 vcm_ref stays in saturation at every corner and at the fast, hot,

@@ -59,12 +59,12 @@ doc/records/load_third_a.rst and doc/records/load_third_b.rst.
 
 Every row of the locked specification is listed in the following table. The
 extracted figures come from the sign-off run inside `.ci/run` on a clean
-clone of main at c72d000 (2026-12-23), with the self-test's threshold phases
-built, which ended SIGNOFF PASS, at tt (1.8 V, 27 C) and at the worst of
+clone of main (CI_RUN_NAME), with the self-test at G_T = 1.6 and the
+comparator of section 2.4, at tt (1.8 V, 27 C) and at the worst of
 ss_cold, ss_hot and ff_cold, with the mismatch rows from its fixed-seed
 samples. The schematic figures at tt
 come from `signoff sim signoff/rx_gain.toml BENCH --corner tt --samples 0
---schematic` of the same day. signoff's own values.csv marks every row of
+--schematic` of 2026-12-23, before the threshold phases were built. signoff's own values.csv marks every row of
 this configuration as schematic, because each bench also holds schematic
 blocks. The decks that it simulated include the Magic extraction of rx_core
 (their cells.spice). The model rows compare the Verilog-A model, fitted at
@@ -72,30 +72,32 @@ each corner, with the extracted core.
 
 The schematic figures at tt were not taken again after the threshold phases
 were built, and the datasheet's curves are still those of the run at
-4790857. The comparator's larger input pair lowered the bandwidth at
-ss_cold from 1448 to 1414 MHz and the eye at ss_hot from 46.1 to 45.8 %.
+4790857. The comparator's inputs now sit behind switches that are open
+outside the test, so its idle load on each output fell from 4.8 to 1.9 fF,
+and against the run at c72d000 the bandwidth at ss_cold rose from 1414 to
+1450 MHz and the eye at ss_hot from 45.8 to 46.2 %.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst other corner | Status |
 |---|---|---|---|---|---|
 | gain | at least 6 dB | 9.34 dB | 9.40 dB | 8.49 dB (ff_cold) | met |
-| bandwidth | at least 900 MHz | 2325 MHz | 1757 MHz | 1414 MHz (ss_cold) | met |
-| eye | at least 40 % of the DC swing | 53.5 % | 49.8 % | 45.8 % (ss_hot) | met |
+| bandwidth | at least 900 MHz | 2325 MHz | 1809 MHz | 1450 MHz (ss_cold) | met |
+| eye | at least 40 % of the DC swing | 53.5 % | 50.0 % | 46.2 % (ss_hot) | met |
 | function_tt | 0 bit errors, tt only | 0 | 0 | not run there | met |
 | function | 0 bit errors | 0 | 0 | 0 at every corner | met |
-| cmfb_pm | at least 50 deg | 82.7 deg | 80.5 deg | 78.4 deg (ff_cold) | met |
-| settle | at most 1000 ps | 340 ps | 392 ps | 500 ps (ss_hot) | met |
+| cmfb_pm | at least 50 deg | 82.7 deg | 80.6 deg | 78.4 deg (ff_cold) | met |
+| settle | at most 1000 ps | 340 ps | 385 ps | 490 ps (ss_hot) | met |
 | startup | at most 50 mV | 3.11 mV | 3.02 mV | 7.72 mV (ss_hot) | met |
 | mismatch_yield | at least 0.95 of 40 samples, ss_cold only | not run | not run there | 1.00 (ss_cold) | met |
 | selftest | 1, now from all four phases | not run | 1 | 1 at every corner | met |
 | power | at most 5.2 mW, tt only | 3.76 mW | 3.76 mW | not run there | met |
-| model_bw | at most 10 % | not run | 2.99 % | 7.41 % (ff_cold) | met |
+| model_bw | at most 10 % | not run | 3.18 % | 7.41 % (ff_cold) | met |
 | logic_bench | 0 failures | RTL | 0 | no corners | met |
 | logic_reset | 0 unknown outputs | RTL | 0 | no corners | met |
 | flow_violations | 0 | routed | 0 | slow and fast in one run | met |
 | flow_setup | at least 0 ns | routed | 5.96 ns | slow and fast in one run | met |
 | flow_hold | at least 0 ns | routed | 0.208 ns | slow and fast in one run | met |
-| offset_sigma (stretch) | at most 4 mV, sigma of 40 samples | not run | 3.03 mV | not run there | met |
-| hd3 (stretch) | at most -35 dBc, tt only | not run | -54.0 dBc | not run there | met |
+| offset_sigma (stretch) | at most 4 mV, sigma of 40 samples | not run | 2.91 mV | not run there | met |
+| hd3 (stretch) | at most -35 dBc, tt only | not run | -53.9 dBc | not run there | met |
 | load_q_min (reported) | none | 2.31 | 1.71 | 1.44 (ss_hot) | reported |
 | load_q_max (reported) | none | 2.42 | 1.92 | 1.72 (ss_hot) to 1.93 (ff_cold) | reported |
 
@@ -106,8 +108,8 @@ at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a
 slow corner and its worst hold slack at the fast one.
 
 Against the first load on the same benches (extracted core), the eye at
-ss_hot rose from 44.7 % to 46.1 % (the aim of 50 % is not met), the
-bandwidth at its worst corner from 1194 to 1448 MHz, and power fell from
+ss_hot rose from 44.7 % to 46.2 % (the aim of 50 % is not met), the
+bandwidth at its worst corner from 1194 to 1450 MHz, and power fell from
 4.69 to 3.76 mW. The settling at ss_cold is 482 ps against the first load's
 436 ps (606 ps for the second load).
 
@@ -134,21 +136,22 @@ the gain of rx_core alone, judged by signoff/rx_core.toml.
 | load_q_spread | greatest over least Q at most 2 | 1.05 | 1.13 | 1.21 (ss_cold) | met |
 | load_q_spread_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run | not run there | 1.17 | met |
 | load_m2_headroom_ff_hot | M2 at least 0 mV above saturation at that crossing | not run there | schematic leaves | 131.7 mV | met |
-| test_step_pos | 45 to 55 mV | 49.94 mV | 49.99 mV | 49.92 to 50.08 mV | met |
-| test_step_neg | -55 to -45 mV | -49.95 mV | -50.01 mV | -49.93 to -50.12 mV | met |
-| test_threshold_pos | 87.3 to 92.7 mV, the ladder's V_T | not run | 90.02 mV | 89.87 to 90.22 mV | met |
-| test_threshold_neg | -92.7 to -87.3 mV | not run | -90.02 mV | -89.87 to -90.22 mV | met |
-| selftest_trip_pos | 87.3 to 92.7 mV, the comparator's trip behind the stage | not run | 90.42 mV | 89.40 to 90.86 mV | met |
-| selftest_trip_neg | -92.7 to -87.3 mV | not run | -89.68 mV | -89.40 to -90.86 mV | met |
-| selftest_yield | at least 0.95 of 20 samples, ff_cold only | not run | not run there | 1.00 (ff_cold) | met |
-| cmp_offset_sigma | at most 7 mV, 40 samples, ff_cold only | not run there | schematic comparator | 6.37 mV (ff_cold) | met |
+| test_step_pos | 45 to 55 mV | 49.94 mV | 49.93 mV | 49.89 to 49.98 mV | met |
+| test_step_neg | -55 to -45 mV | -49.95 mV | -49.94 mV | -49.89 to -49.99 mV | met |
+| test_threshold_pos | 77.6 to 82.4 mV, the ladder's V_T | not run | 79.90 mV | 79.83 to 79.99 mV | met |
+| test_threshold_neg | -82.4 to -77.6 mV | not run | -79.90 mV | -79.83 to -79.99 mV | met |
+| selftest_trip_pos | 77.6 to 82.4 mV, the comparator's trip behind the stage | not run | 80.18 mV | 80.18 to 81.47 mV | met |
+| selftest_trip_neg | -82.4 to -77.6 mV | not run | -80.18 mV | -80.18 to -81.47 mV | met |
+| selftest_yield | at least 0.95 of 20 samples, ff, 1.62 V, 100 C, low resistors | not run | not run there | 1.00 | met |
+| selftest_ff_cold | 1, ff_cold only, where the low-gain fault is caught | not run | not run there | 1 | met |
+| cmp_offset_sigma | at most 4 mV, 40 samples, ff, 1.62 V, 100 C, low resistors | not run there | schematic comparator | 2.55 mV | met |
 | cmp_hysteresis | -2 to 2 mV | 0 mV | schematic comparator | 0 mV at every corner | met |
-| offset_sigma_least_gain (reported) | none, 40 samples, ff_cold only | not run | not run there | 3.02 mV | reported |
-| selftest_threshold_margin (reported) | none | not run | 55.8 mV | 41.3 mV (ff_cold) | reported |
+| offset_sigma_least_gain (reported) | none, 40 samples, ff, 1.62 V, 100 C, low resistors | not run | not run there | 3.09 mV | reported |
+| selftest_threshold_margin (reported) | none | not run | 66.3 mV | 51.8 mV (ff_cold) | reported |
 | model_gain | model's gain at least 6 dB | not run | 9.40 dB | 8.49 dB (ff_cold) | met |
-| model_eye_err | model's eye within 3 points of the transistors' | not run | 1.57 | 1.44 (ss_cold) | met |
+| model_eye_err | model's eye within 3 points of the transistors' | not run | 1.48 | 1.48 (tt) | met |
 | noise_res_share | poly resistors' share of output noise at least 1 %, tt only | not run | 18.9 % | not run there | met |
-| input_noise (reported) | none, tt only, 200 kHz to 2 GHz | not run | 192.8 uV | not run there | reported |
+| input_noise (reported) | none, tt only, 200 kHz to 2 GHz | not run | 192.7 uV | not run there | reported |
 | load_q_spread_with_tracking (reported) | none | schematic only | 1.05 (schematic) | 1.09 (ss_cold, schematic) | reported |
 | load_q_spread_without_tracking (reported) | none | schematic only | 1.06 (schematic) | 1.08 (ss_cold, schematic) | reported |
 | load_q_tracking_gain (reported) | none, aim 1.2 | schematic only | 1.01 (schematic) | 0.99 (ss_cold, schematic) | reported, aim not met |
@@ -215,23 +218,21 @@ of 50 mV met at the four corners and at ff, 1.98 V, 100 C.
 ### 2.2 Crossings
 
 The crossings of the corner ranges and the supply ends at tt were run once
-outside CI with `make crossings` on 2026-12-23, on the extracted core with
-the third load, with the ac, loadq, headroom, test_step, cmfb, startup and
-selftest benches. The results are given in the following table.
+outside CI with `make crossings` on 2026-12-24, on the extracted core with
+the third load and the self-test at G_T = 1.6, with the ac, loadq, headroom,
+test_step, cmfb, startup and selftest benches. The results are given in the following table.
 
-| Crossing | Gain | Bandwidth | cmfb_pm | startup | selftest | Step | Q least | Q spread |
-|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 100 C, low resistors | 7.82 dB | 1911 MHz | 79.3 deg | 3.14 mV | 1 | 49.76 mV | 1.01 | 1.70 |
-| ff, 1.98 V, 0 C, high resistors | 9.60 dB | 1395 MHz | 80.8 deg | 2.53 mV | 1 | 50.14 mV | 1.50 | 1.03 |
-| ff, 1.62 V, 100 C, low resistors | 7.08 dB | 2161 MHz | 81.7 deg | 2.91 mV | 1 | 49.82 mV | 1.35 | 1.27 |
-| tt, 1.62 V | 9.05 dB | 1896 MHz | 80.6 deg | 5.37 mV | 1 | 49.87 mV | 1.56 | 1.19 |
-| tt, 1.98 V | 9.65 dB | 1682 MHz | 80.7 deg | 0.60 mV | 1 | 50.00 mV | 1.78 | 1.09 |
+| Crossing | Gain | Bandwidth | cmfb_pm | startup | selftest | Threshold margin | Step | Q least | Q spread |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 100 C, low resistors | 7.82 dB | 1915 MHz | 79.3 deg | 3.14 mV | 1 | 41.6 mV | 49.83 mV | 1.01 | 1.70 |
+| ff, 1.98 V, 0 C, high resistors | 9.60 dB | 1398 MHz | 80.8 deg | 2.53 mV | 1 | 70.3 mV | 50.04 mV | 1.50 | 1.03 |
+| ff, 1.62 V, 100 C, low resistors | 7.08 dB | 2171 MHz | 81.7 deg | 2.91 mV | 1 | 32.1 mV | 49.87 mV | 1.35 | 1.27 |
+| tt, 1.62 V | 9.05 dB | 1899 MHz | 80.6 deg | 5.37 mV | 1 | 60.3 mV | 49.90 mV | 1.56 | 1.19 |
+| tt, 1.98 V | 9.65 dB | 1686 MHz | 80.7 deg | 0.60 mV | 1 | 70.6 mV | 49.96 mV | 1.78 | 1.09 |
 
-After the threshold phases were built, the selftest bench was run again at
-ff, 1.62 V, 100 C, low resistors (c72d000, no mismatch). It passed, with the
-output 22.1 mV beyond the reference in the threshold reads against 41.3 mV
-at ff_cold, so that crossing has the least self-test margin (datasheet,
-section 7.4).
+The self-test passed at every crossing. Its threshold reads keep the least
+margin over the reference at ff, 1.62 V, 100 C, low resistors (32.1 mV,
+against 51.8 mV at ff_cold), where G_T is set (section 2.4).
 
 Every binding row holds at every crossing, and the gain keeps 0.8 dB of
 margin over 7 dB at the slow, hot, low-resistor crossing. The load's Q
@@ -265,6 +266,37 @@ conditions: both dies on one supply, or a partner that takes its common
 mode from this die's vcm_ref. The partner case shows margin beyond it, and
 is not a guaranteed condition.
 
+### 2.4 Self-test at the least gain
+
+The self-test's margin is least at fast transistors, 1.62 V, 100 C and low
+resistors, where the stage's gain is 7.08 dB. A good mismatch sample failed
+there at G_T = 1.8 because the threshold taps sat up to 57 mV above the
+outputs in common mode, from the mismatch of the ladder's sink, and the
+comparator's reference pair then took more of the shared tail's gain
+(doc/records/selftest_false_fail.rst). The ladder's middle is now vcm_ref,
+and the comparator was rebuilt: 16/0.5 um main and reference pairs, a tail
+switch and a current source for each pair, the main pair's gates behind
+native and lvt switches that open outside the test, and about 230 fF on
+each gate of both pairs (doc/failures.rst, notes 1.22 to 1.27). G_T is set
+from the offset budget at that condition to 1.6 (datasheet, section 7.3).
+The low-gain fault is now the degeneration at 18 um (2.4 dB at ff_cold) and
+is caught by selftest_ff_cold.
+
+The figures at that condition are given in the following table, from the
+sign-off run of section 2 and from `signoff sim` of the selftest,
+test_step and cmp_threshold benches there on 2026-12-24 (`--at vdd=1.62
+--at temp=100` on the ff_cold corner).
+
+| Figure | Value | Source |
+|---|---|---|
+| output step, least of the sign reads | 111.8 mV | selftest bench, no mismatch |
+| V_T of the ladder, and the comparator's trip | 79.79, 79.94 mV | test_step, cmp_threshold |
+| stage offset, sigma of 40 samples | 3.09 mV at the input, 6.98 mV at the output | offset_sigma_least_gain |
+| comparator offset, sigma of 40 samples | 2.55 mV | cmp_offset_sigma |
+| comparator threshold error, sigma of 40 samples | 2.20 mV | cmp_offset bench of the same run |
+| margin over the trip at the top of its tolerance | 29.4 mV, 3.8 sigma | datasheet, section 7.3 |
+| self-test passes | 20 of 20 samples; 40 of 40 | selftest_yield; `make selftest-yield` (doc/records/selftest_yield.rst) |
+
 ## 3. Commands
 
 ```
@@ -286,6 +318,7 @@ The other targets are listed in the following table.
 |---|---|
 | make crossings | the crossing corners and the supply ends at tt of tb/crossings.toml, outside CI |
 | make input-cm | ac and eye at the ends of the input common-mode range and from a link partner at 1.98 V, outside CI |
+| make selftest-yield | the self-test over 40 mismatch samples at ff, 1.62 V, 100 C, low resistors, then writes doc/records/selftest_yield.rst |
 | make model-prbs15 | fits the model at each corner, then writes doc/records/model_prbs15.rst |
 | make model-swing | fits the model at each corner, then writes doc/records/model_swing.rst |
 | make plots | redraws the datasheet's curves in doc/ from the last sign-off run |
@@ -356,7 +389,7 @@ load revision and were not taken again.
 |---|---|
 | xschem/ | leaf schematics: rx_pair, rx_load, rx_cmfb, rx_bias, rx_testgate, rx_strongarm |
 | spice/ | rx_core, rx_gain and the idle sequencer stand-in |
-| layout/ | Magic script of rx_core and the KLayout script of its picture |
+| layout/ | Magic script of rx_core, the drawing primitives that it sources (lib.tcl), and the KLayout script of its picture |
 | rtl/ | rx_sequencer.sv |
 | flow/ | Yosys mapping, the gate-level SPICE writer, the OpenROAD configuration and flow script |
 | tb/ | ngspice benches and their shared pieces, the Icarus benches of the sequencer |
