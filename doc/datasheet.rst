@@ -125,7 +125,7 @@ ff_cold   ff      1.98 V 0 C   low
 
 The rows of the specification and of the project are given in the following
 table. Every value comes from the sign-off run inside ``.ci/run`` on a clean
-clone of main (CI_RUN_NAME, its spec/values.csv), with core_gain
+clone of main at 4cf0c3e (2026-12-24, its spec/values.csv), with core_gain
 from ``signoff run signoff/rx_core.toml`` in the same run. "Extracted core"
 means that the benches simulated the Magic extraction of rx_core, with the
 test path, bias and comparator from their schematics. The worst value is the
@@ -293,10 +293,10 @@ given in the following table, from the same run.
 ======= ==== ========= ===== ========= ========== ========== ========= =========== ============== =================== ========= ==============
 Corner  A0   f_p (MHz) Q_p   f_z (MHz) V_lim (mV) f_cm (MHz) C_in (fF) R_out (ohm) Model bw (MHz) Transistor bw (MHz) Model eye Transistor eye
 ======= ==== ========= ===== ========= ========== ========== ========= =========== ============== =================== ========= ==============
-tt      2.95 3347      0.637 3472      227        29.9       176       538         1704           1757                51.4 %    49.8 %
-ss_cold 3.20 2867      0.581 2475      209        27.4       180       630         1395           1414                48.3 %    46.9 %
-ss_hot  2.92 2398      0.661 2517      257        21.7       176       673         1421           1445                46.6 %    45.8 %
-ff_cold 2.66 3543      0.649 3234      230        38.9       170       420         2555           2379                57.1 %    55.7 %
+tt      2.95 3332      0.634 3305      227        29.9       176       538         1752           1809                51.5 %    50.0 %
+ss_cold 3.20 2815      0.579 2339      209        27.4       180       630         1430           1450                48.6 %    47.2 %
+ss_hot  2.92 2392      0.656 2406      257        21.7       176       673         1459           1489                46.8 %    46.2 %
+ff_cold 2.66 3532      0.638 3064      230        38.9       170       420         2606           2426                57.2 %    55.9 %
 ======= ==== ========= ===== ========= ========== ========== ========= =========== ============== =================== ========= ==============
 
 The PRBS15 eyes and the swing sweeps run on the model (``make model-prbs15``

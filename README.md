@@ -59,7 +59,8 @@ doc/records/load_third_a.rst and doc/records/load_third_b.rst.
 
 Every row of the locked specification is listed in the following table. The
 extracted figures come from the sign-off run inside `.ci/run` on a clean
-clone of main (CI_RUN_NAME), with the self-test at G_T = 1.6 and the
+clone of main at 4cf0c3e (2026-12-24), which ended SIGNOFF PASS, with the
+self-test at G_T = 1.6 and the
 comparator of section 2.4, at tt (1.8 V, 27 C) and at the worst of
 ss_cold, ss_hot and ff_cold, with the mismatch rows from its fixed-seed
 samples. The schematic figures at tt
@@ -180,9 +181,9 @@ peaking (doc/failures.rst, note 1.15).
 The model bench fits the pole pair to the stage's response to a PRBS9
 pattern through the eye's channel, at the eye's level, with the small-signal
 bandwidth held within 7 %, so model_bw reads 1.4 to 7.4 % and the model's
-PRBS7 eye lies within 1.6 points of the transistors' at every corner (51.4,
-48.3, 46.6 and 57.1 % against 49.8, 46.9, 45.8 and 55.7 % at tt, ss_cold,
-ss_hot and ff_cold). The records too long for CI run on the model, fitted at
+PRBS7 eye lies within 1.5 points of the transistors' at every corner (51.5,
+48.6, 46.8 and 57.2 % against 50.0, 47.2, 46.2 and 55.9 % at tt, ss_cold,
+ss_hot and ff_cold, sign-off run at 4cf0c3e). The records too long for CI run on the model, fitted at
 each corner from the extracted core. `make model-prbs15` writes
 doc/records/model_prbs15.rst, the PRBS7 and PRBS15 eyes through the channel,
 and `make model-swing` writes doc/records/model_swing.rst, gain compression
@@ -339,49 +340,43 @@ design is not signed off.
 | signoff/rx_gain.toml | models | every row of the specification, on the extracted core with the test path, bias and comparator from their schematics, and the five planted faults |
 | signoff/rx_core.toml | analog | rx_core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the row core_gain and the layout fault |
 
-The time each bench takes at tt on one thread, on the extracted core, each
-run alone with `signoff sim signoff/rx_gain.toml BENCH --corner tt --samples
-0` on 2026-12-23 and timed as a whole command, is given in the following
-table. The whole of `.ci/run` on a clean clone of main at c72d000, beside
-a copy of shared/, with an empty HOME (the venv, the netlists, the layout,
-the model, pytest and `signoff run` on both configurations with their
-faults), took 29 min 23 s on 2026-12-23, with the benches of each corner run
-in parallel by signoff. The rx_gain rows took 818 s and its five faults
-869 s, most of that the low-gain fault, which runs the selftest bench at the
-four corners one after another.
+The CPU time of each bench in the sign-off run inside `.ci/run` on a clean
+clone of main at 4cf0c3e (2026-12-24), beside a copy of shared/ and with an
+empty HOME, is given in the following table with its budget. Each run is
+one ngspice thread, and signoff runs up to eight at a time, so a run's time
+is taken from the first to the last file of its folder, with the other
+seven cores busy. The budget is the CPU time that a bench may take in one
+sign-off run, and a change that would take a bench over it is cut first
+(fewer samples, coarser steps where the waveform allows), before any row is
+moved. No limit is ever eased for time.
 
-| Bench | Analyses | Time |
-|---|---|---|
-| ac | AC sweep, 1 MHz to 20 GHz | 5 s |
-| eye | channel AC, then 152 ns transient at 5 ps | 116 s |
-| cmfb | two AC sweeps | 6 s |
-| step | 14 ns transient at 2 ps | 28 s |
-| startup | 2 us transient at 1 ns | 17 s |
-| selftest | 960 ns transient, steps up to 250 ps, gate-level sequencer | 147 s |
-| power | 600 ns transient at 1 ns, gate-level sequencer | 16 s |
-| offset | two operating points | 4 s |
-| hd3 | AC point, then two 70 ns transients at 5 ps | 81 s |
-| loadq | nine operating points, each with two AC points | 6 s |
-| headroom | nine operating points, schematic leaves | 3 s |
-| test_step | 650 ns transient at 100 ps | 13 s |
-| cmp_offset | 7.2 us transient at 100 ps, comparator alone | 22 s |
-| cmp_threshold | 4.2 us transient, steps up to 250 ps, core, test gate and comparator | 142 s |
-| noise | noise analysis, 200 kHz to 2 GHz | 5 s |
-| loadq_tracking | nine operating points for each of two cores, schematic leaves | 3 s |
-| model | block runs (AC, DC sweep, 41 ns transient, 50 ns PRBS9 through the channel), fit, model AC sweep, model and transistor PRBS7 eyes | 108 s |
-| logic | Icarus bench and reset test | 1 s |
-| flow | OpenROAD flow, Verilog to routed layout, slow and fast corners | 58 s |
-| core_gain (signoff/rx_core.toml) | AC sweep, 100 kHz to 1 GHz | 2 s |
+| Bench | Analyses | Runs | Longest run | CPU | Budget |
+|---|---|---|---|---|---|
+| selftest | 960 ns transient, steps up to 250 ps, gate-level sequencer | 24 (4 corners, 20 samples) | 78 s | 27.0 min | 35 min |
+| cmp_offset | 7.2 us transient at 100 ps, comparator alone | 44 (4 corners, 40 samples) | 25 s | 17.6 min | 22 min |
+| model | block runs (AC, DC sweep, 41 ns transient, 50 ns PRBS9 through the channel), fit, model AC sweep, model and transistor PRBS7 eyes | 4 | 169 s | 10.7 min | 14 min |
+| cmp_threshold | 4.2 us transient, steps up to 250 ps, core, test gate and comparator | 4 | 97 s | 6.2 min | 8 min |
+| eye | channel AC, then 152 ns transient at 5 ps | 4 | 79 s | 4.9 min | 7 min |
+| offset | two operating points | 80 (40 samples at tt and at the least gain) | 2 s | 1.8 min | 3 min |
+| hd3 | AC point, then two 70 ns transients at 5 ps | 1 | 71 s | 1.2 min | 2 min |
+| step | 14 ns transient at 2 ps | 4 | 16 s | 1.1 min | 2 min |
+| flow | OpenROAD flow, Verilog to routed layout, slow and fast corners | 1 | 67 s | 1.1 min | 2 min |
+| ac | AC sweep, 1 MHz to 20 GHz | 44 (4 corners, 40 samples) | 1 s | 0.8 min | 1.5 min |
+| test_step | 650 ns transient at 100 ps | 4 | 11 s | 0.7 min | 1 min |
+| startup | 2 us transient at 1 ns | 4 | 6 s | 0.4 min | 1 min |
+| power, loadq, cmfb, headroom, loadq_tracking, noise, logic | operating points, AC sweeps, short transients, the Icarus benches | 21 | 8 s | 0.6 min | 2 min |
+| all rows of signoff/rx_gain.toml | | | | 74 min | 100 min |
+| faults of signoff/rx_gain.toml | each rebuilds and reruns its row: model_gain the model bench at 4 corners, low_gain_selftest one selftest at ff_cold | 5 | | 596 s wall | 15 min wall |
+| signoff/rx_core.toml | DRC, LVS, extraction, core_gain, the layout fault | 1 | | 12 s wall | 1 min wall |
 
-The times of selftest, test_step, cmp_offset and cmp_threshold were taken
-at c72d000, one after another with `-j 1`, while the last fault of a
-`.ci/run` used one other core. The selftest bench caps its time step at
-250 ps instead of 50 ps, which gave the same reads and comparator inputs
-within 0.01 mV at ss_cold in half the time. The times of ac to
-loadq_tracking were taken on the third load before the threshold phases,
-one bench after another with `-j 1`, while a model record ran on another
-core. Those of model, logic, flow and core_gain are from the second or first
-load revision and were not taken again.
+The rows took 563 s and the faults 596 s of wall time, and the whole of
+`.ci/run` (the venv, the netlists, the layout, the model, pytest and
+`signoff run` on both configurations with their faults) took 20 min 17 s,
+against 29 min 23 s at c72d000, where the low-gain fault ran the selftest
+bench at four corners one after another. The faults are now led by
+degeneration_model_gain, which reruns the model bench at the four corners.
+With every budget spent, CI would take near 30 min on 8 cores, inside its
+40-minute ceiling.
 
 ## 5. Layout of the repository
 
