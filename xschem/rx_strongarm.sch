@@ -318,7 +318,7 @@ C {lab_pin.sym} 420 2370 0 0 {name=l962 lab=vb}
 C {lab_pin.sym} 380 2400 0 0 {name=l963 lab=vb}
 C {lab_pin.sym} 420 2430 0 0 {name=l964 lab=vss}
 C {lab_pin.sym} 420 2400 0 0 {name=l965 lab=vss}
-T {bias diode, near 30 uA at 1.8 V} 450 2390 0 0 0.2 0.2 {}
+T {bias diode, near 25 uA at 1.8 V} 450 2390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 2400 0 0 {name=M49 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2370 0 0 {name=l966 lab=vdd}
 C {lab_pin.sym} 980 2400 0 0 {name=l967 lab=ten_b}
