@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# bench.py    model bench: block runs, fit, model against transistors
+# bench.py    model benches: block runs, fit, model against transistors
 # ==========================================================================
 
 import os
@@ -173,11 +173,10 @@ def eye_run(deck, folder, header, netlist, card=None):
     return eye_figures(folder)
 
 
-def bench(folder, header, netlist, corner):
-    report = common.Report()
+def fit_model(folder, header, netlist, corner):
+    """Block runs on the stage, then the fit: (blocks, parameters, model card)."""
     if not OSDI.is_file():
         raise RunError(f"{OSDI} is missing, run make model")
-
     simulate(compose(BLOCKS_DECK, header, netlist), folder, "blocks")
     (Path(folder) / "pattern_source.inc").write_text(
         fit.pattern_source("python3 model/bench.py (fit pattern)"))
@@ -186,6 +185,13 @@ def bench(folder, header, netlist, corner):
     parameters = fit.fit_corner(blocks)
     card = fit.model_card(parameters, corner=corner)
     (Path(folder) / CARD).write_text(card)
+    return blocks, parameters, card
+
+
+def bench_fit(folder, header, netlist, corner):
+    """The fit, then the model's AC response against the stage's."""
+    report = common.Report()
+    blocks, parameters, _ = fit_model(folder, header, netlist, corner)
 
     simulate(compose(MODEL_DECK, header, netlist), folder, "model")
     table = common.read_table(Path(folder) / "model_response.txt", "frequency",
@@ -194,24 +200,11 @@ def bench(folder, header, netlist, corner):
         table.scale, table.column("gain_re") + 1j * table.column("gain_im"))
     stage_gain, stage_bw = response_figures(blocks["frequency"], blocks["gain"])
 
-    # PRBS7 eyes through the channel, the model's first as it is the shorter
-    model_eye = eye_run(MODEL_EYE_DECK, Path(folder) / "eye_model", header, netlist, card)
-    stage_eye = eye_run(EYE_DECK, Path(folder) / "eye_transistors", header, netlist)
-
     report.set("bw_err_pct", abs(model_bw - stage_bw) / stage_bw * 100)
     report.set("bw_mhz", model_bw)
     report.set("gain_db", model_gain)
     report.set("transistor_bw_mhz", stage_bw)
     report.set("transistor_gain_db", stage_gain)
-    report.set("eye_err_pts", abs(model_eye["eye_pct"] - stage_eye["eye_pct"]))
-    report.set("eye_pct", model_eye["eye_pct"])
-    report.set("transistor_eye_pct", stage_eye["eye_pct"])
-    report.set("eye_errors", model_eye["errors"])
-    report.set("transistor_eye_errors", stage_eye["errors"])
-    report.set("swing_mv", model_eye["swing_mv"])
-    report.set("transistor_swing_mv", stage_eye["swing_mv"])
-    report.set("channel_loss_db", model_eye["channel_loss_db"])
-    report.set("transistor_channel_loss_db", stage_eye["channel_loss_db"])
     report.set("a0", parameters["a0"])
     report.set("f_p_mhz", parameters["f_p"] / 1e6)
     report.set("q_p", parameters["q_p"])
@@ -223,7 +216,35 @@ def bench(folder, header, netlist, corner):
     return report
 
 
-def main():
+def bench_eye(folder, header, netlist, corner):
+    """The fit, then the PRBS7 eyes of the model and of the transistors."""
+    report = common.Report()
+    _, _, card = fit_model(folder, header, netlist, corner)
+
+    # The model's first, as it is the shorter
+    model_eye = eye_run(MODEL_EYE_DECK, Path(folder) / "eye_model", header, netlist, card)
+    stage_eye = eye_run(EYE_DECK, Path(folder) / "eye_transistors", header, netlist)
+
+    report.set("eye_err_pts", abs(model_eye["eye_pct"] - stage_eye["eye_pct"]))
+    report.set("eye_pct", model_eye["eye_pct"])
+    report.set("transistor_eye_pct", stage_eye["eye_pct"])
+    report.set("eye_errors", model_eye["errors"])
+    report.set("transistor_eye_errors", stage_eye["errors"])
+    report.set("swing_mv", model_eye["swing_mv"])
+    report.set("transistor_swing_mv", stage_eye["swing_mv"])
+    report.set("channel_loss_db", model_eye["channel_loss_db"])
+    report.set("transistor_channel_loss_db", stage_eye["channel_loss_db"])
+    return report
+
+
+BENCHES = {"fit": bench_fit, "eye": bench_eye}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: bench.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -232,7 +253,7 @@ def main():
         print(f"bench.py: error: {name} is not set, run under signoff", file=sys.stderr)
         return 1
     try:
-        report = bench(folder, header, netlist, os.environ.get("SIGNOFF_CORNER", ""))
+        report = BENCHES[argv[0]](folder, header, netlist, os.environ.get("SIGNOFF_CORNER", ""))
     except (RunError, InputError, NoValue) as error:
         print(f"bench.py: error: {error}", file=sys.stderr)
         return 1

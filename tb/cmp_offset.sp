@@ -10,10 +10,13 @@ Vref     vcm_ref 0  {vcm}
 Vten     test_en 0  {vdd}
 Xcmp     inp inn refp refn clk dout test_en vdd 0                          rx_strongarm
 
-* The input difference ramps up, down, and up again about V_T, by 1 mV a
-* clock. The references sit at vcm_ref, then at +/- V_T / 2 from 4.8 us.
-Vramp    ramp    0  pwl(0 -60m  2400n 60m  4800n -60m  4800.1n 20m  7200n 140m)
-Vthr     vt      0  pwl(0 0  4800n 0  4800.1n 80m)
+* The input difference ramps up and down over +/- 24 mV, 6 sigma of a 4 mV
+* offset, then up over 24 mV either side of the threshold trip, by 1 mV a
+* clock. That trip sits near V_T + 7 mV at every corner, so its ramp runs
+* from 63 to 111 mV. The references sit at vcm_ref, then at +/- V_T / 2
+* from 1.92 us.
+Vramp    ramp    0  pwl(0 -24m  960n 24m  1920n -24m  1920.1n 63m  2880n 111m)
+Vthr     vt      0  pwl(0 0  1920n 0  1920.1n 80m)
 Bp       inp     0  v = v(vcm_ref) + v(ramp) / 2
 Bn       inn     0  v = v(vcm_ref) - v(ramp) / 2
 Brp      refp    0  v = v(vcm_ref) + v(vt) / 2
@@ -25,16 +28,16 @@ Xinv_clk clk_b   0 0 vdd vdd clk                                           sky13
 
 .control
 save v(dout) v(vdd) v(ramp)
-tran 100p 7200n 0 100p
-meas tran supply_volts avg v(vdd) from=0 to=7200n
+tran 100p 2880n 0 100p
+meas tran supply_volts avg v(vdd) from=0 to=2880n
 let half = supply_volts / 2
 
 * Each trip is the ramp at the rising clk edge before dout changed, less
 * half a step
 let period = 20n
-meas tran up_at when v(dout) = half rise=1 from=15n
-meas tran down_at when v(dout) = half fall=1 from=2410n
-meas tran thr_at when v(dout) = half rise=1 from=4810n
+meas tran up_at when v(dout) = half rise=1 from=15n to=960n
+meas tran down_at when v(dout) = half fall=1 from=970n to=1920n
+meas tran thr_at when v(dout) = half rise=1 from=1930n to=2880n
 let up_edge = 10n + floor((up_at - 10n) / period) * period
 let down_edge = 10n + floor((down_at - 10n) / period) * period
 let thr_edge = 10n + floor((thr_at - 10n) / period) * period

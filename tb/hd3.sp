@@ -26,12 +26,13 @@ let amplitude = 0.2 / response / 2
 
 * Then once more from the measured swing, for the compression. Only the
 * last ten periods are kept, clear of the start. The amplitude is kept in a
-* variable, since each analysis opens a new plot.
+* variable, since each analysis opens a new plot. Steps of up to 20 ps give
+* HD3 within 0.03 dB of 5 ps steps at tt, in a third of the time.
 set amplitude = "$&amplitude"
 foreach pass 1 2
   alter @vsrcp[sin] = [ $vcm_level $amplitude 200e6 ]
   alter @vsrcn[sin] = [ $vcm_level $amplitude 200e6 0 0 180 ]
-  tran 5p 70n 20n 5p
+  tran 5p 70n 20n 20p
   let vout = v(outp) - v(outn)
   meas tran vout_max max vout
   meas tran vout_min min vout

@@ -170,38 +170,74 @@ def fake_bench(monkeypatch, tmp_path, model_taps, stage_taps):
     return runs
 
 
-def test_bench_eyes_and_their_difference(tmp_path, monkeypatch):
+def test_fit_bench_runs_the_fit_and_the_model_ac(tmp_path, monkeypatch):
     runs = fake_bench(monkeypatch, tmp_path, (0.8, 0.2), (0.75, 0.25))
-    report = bench.bench(tmp_path, "header", "netlist", "tt")
+    report = bench.bench_fit(tmp_path, "header", "netlist", "tt")
+    assert report["bw_err_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert report["gain_db"] == pytest.approx(20 * np.log10(3.0), abs=1e-3)
+    assert "eye_err_pts" not in report
+    assert [deck for deck, _ in runs] == ["model_blocks.sp", "model_pattern.sp", "model_ac.sp"]
+    assert (tmp_path / "pattern_source.inc").read_text().count("PWL(") == 2
+    assert (tmp_path / bench.CARD).read_text().startswith("* fitted at tt")
+
+
+def test_eye_bench_eyes_and_their_difference(tmp_path, monkeypatch):
+    runs = fake_bench(monkeypatch, tmp_path, (0.8, 0.2), (0.75, 0.25))
+    report = bench.bench_eye(tmp_path, "header", "netlist", "tt")
     assert report["eye_pct"] == pytest.approx(60.0, abs=0.01)
     assert report["transistor_eye_pct"] == pytest.approx(50.0, abs=0.01)
     assert report["eye_err_pts"] == pytest.approx(10.0, abs=0.02)
-    assert report["bw_err_pct"] == pytest.approx(0.0, abs=1e-4)
-    assert [deck for deck, _ in runs] == ["model_blocks.sp", "model_pattern.sp", "model_ac.sp",
+    assert [deck for deck, _ in runs] == ["model_blocks.sp", "model_pattern.sp",
                                          "model_eye.sp", "eye.sp"]
-    assert (tmp_path / "pattern_source.inc").read_text().count("PWL(") == 2
 
 
-def test_bench_err_is_absolute(tmp_path, monkeypatch):
+def test_eye_bench_err_is_absolute(tmp_path, monkeypatch):
     fake_bench(monkeypatch, tmp_path, (0.75, 0.25), (0.8, 0.2))
-    report = bench.bench(tmp_path, "header", "netlist", "tt")
+    report = bench.bench_eye(tmp_path, "header", "netlist", "tt")
     assert report["eye_err_pts"] == pytest.approx(10.0, abs=0.02)
 
 
-def test_bench_fails_without_the_model_eye(tmp_path, monkeypatch, capsys):
-    # A model eye with no swing gives no eye, so no figure at all
-    fake_bench(monkeypatch, tmp_path, (0.01, 0.0), (0.8, 0.2))
+def set_signoff_env(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", "header")
     monkeypatch.setenv("SIGNOFF_NETLIST", "netlist")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    assert bench.main() == 1
+
+
+def test_main_prints_the_fit_figures(tmp_path, monkeypatch, capsys):
+    fake_bench(monkeypatch, tmp_path, (0.8, 0.2), (0.75, 0.25))
+    set_signoff_env(monkeypatch, tmp_path)
+    assert bench.main(["fit"]) == 0
+    out = capsys.readouterr().out
+    assert "bw_err_pct = " in out and "gain_db = " in out
+    assert "eye_err_pts" not in out
+
+
+def test_main_needs_a_known_bench(tmp_path, monkeypatch, capsys):
+    set_signoff_env(monkeypatch, tmp_path)
+    assert bench.main([]) == 2
+    assert bench.main(["eyes"]) == 2
+    assert "usage: bench.py {fit|eye}" in capsys.readouterr().err
+
+
+def test_main_needs_signoff(tmp_path, monkeypatch, capsys):
+    set_signoff_env(monkeypatch, tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert bench.main(["fit"]) == 1
+    assert "'SIGNOFF_DIR' is not set, run under signoff" in capsys.readouterr().err
+
+
+def test_eye_bench_fails_without_the_model_eye(tmp_path, monkeypatch, capsys):
+    # A model eye with no swing gives no eye, so no figure at all
+    fake_bench(monkeypatch, tmp_path, (0.01, 0.0), (0.8, 0.2))
+    set_signoff_env(monkeypatch, tmp_path)
+    assert bench.main(["eye"]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "eye_model: DC output swing" in captured.err
 
 
-def test_bench_fails_without_the_transistor_eye(tmp_path, monkeypatch):
+def test_eye_bench_fails_without_the_transistor_eye(tmp_path, monkeypatch):
     fake_bench(monkeypatch, tmp_path, (0.8, 0.2), (0.8, 0.2))
     original = bench.simulate
 
@@ -212,4 +248,11 @@ def test_bench_fails_without_the_transistor_eye(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench, "simulate", no_transient)
     with pytest.raises(InputError, match="eye_tran.txt: file missing"):
-        bench.bench(tmp_path, "header", "netlist", "tt")
+        bench.bench_eye(tmp_path, "header", "netlist", "tt")
+
+
+def test_fit_bench_fails_without_the_compiled_model(tmp_path, monkeypatch):
+    fake_bench(monkeypatch, tmp_path, (0.8, 0.2), (0.8, 0.2))
+    monkeypatch.setattr(bench, "OSDI", tmp_path / "absent.osdi")
+    with pytest.raises(bench.RunError, match="absent.osdi is missing"):
+        bench.bench_fit(tmp_path, "header", "netlist", "tt")
