@@ -15,7 +15,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc \
             --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all python netlists benches layout layout-png model model-fits model-prbs15 \
-        model-swing plots tt crossings input-cm selftest-yield test clean
+        model-swing plots tt crossings input-cm selftest-yield vcm-ref-source test clean
 
 all: python netlists sequencer benches layout model
 
@@ -131,8 +131,8 @@ plots: python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BENCHES := ac eye cmfb step startup selftest power offset hd3 loadq headroom test_step \
-           noise loadq_tracking model
+BENCHES := ac eye cmfb step startup selftest selftest_reads power offset cmp_offset \
+           cmp_threshold hd3 loadq headroom test_step noise loadq_tracking model model_eye
 
 # Every bench once at tt, without the mismatch samples
 tt: all
@@ -186,6 +186,59 @@ selftest-yield: all
 	    --condition $(SELFTEST_CONDITION) \
 	    --source "signoff sim signoff/rx_gain.toml selftest --corner ff_cold --samples 40" \
 	    --out doc/records/selftest_yield.rst || status=1; \
+	exit $$status
+
+# The self-test at the same condition with a tester's source resistance in
+# series with vcm_ref, each a copy of the deck with vcm_ref's source moved
+# to a node of its own. The copies also print vcm_ref before the test
+# against the source, and during the test against its level before.
+# ngspice sets a resistor of 0 to 1e-12 ohm and loses precision in the
+# branch current, so the 0 ohm case holds 1 mohm.
+VCM_REF_OHMS    := 0:1m 1k:1k 2k2:2.2k 4k7:4.7k 6k8:6.8k 10k:10k 100k:100k 1meg:1meg
+VCM_REF_CASES   := $(foreach ohms,$(VCM_REF_OHMS),$(firstword $(subst :, ,$(ohms))))
+VCM_REF_DECKS   := $(VCM_REF_CASES:%=$(BUILD)/tb/vcm_ref_source/selftest_%.sp)
+VCM_REF_BENCHES := $(VCM_REF_CASES:%=selftest_source_%)
+
+VCM_REF_BEFORE := meas tran vcm_ref_idle avg v(vcm_ref) from=0 to=$$&start_at\n\
+meas tran vcm_source_level avg v(vcm_source) from=0 to=$$&start_at\n\
+let vcm_ref_idle_mv = (vcm_ref_idle - vcm_source_level) * 1e3\n\
+let vcm_ref_reads_mv = 0
+VCM_REF_READ   := meas tran vcm_ref_at find v(vcm_ref) at=$$&edge_at\n\
+let vcm_ref_read_mv = (vcm_ref_at - vcm_ref_idle) * 1e3\n\
+let vcm_ref_reads_mv = abs(vcm_ref_read_mv) gt abs(vcm_ref_reads_mv) ? vcm_ref_read_mv : vcm_ref_reads_mv
+VCM_REF_DURING := let test_end_at = test_en_at + 32 * period\n\
+meas tran vcm_ref_test avg v(vcm_ref) from=$$&test_en_at to=$$&test_end_at\n\
+meas tran vcm_ref_peak max v(vcm_ref) from=$$&test_en_at to=$$&test_end_at\n\
+let vcm_ref_shift_mv = (vcm_ref_test - vcm_ref_idle) * 1e3\n\
+let vcm_ref_peak_mv = (vcm_ref_peak - vcm_ref_idle) * 1e3\n\
+echo "vcm_ref_idle_mv = $$&vcm_ref_idle_mv"\n\
+echo "vcm_ref_shift_mv = $$&vcm_ref_shift_mv"\n\
+echo "vcm_ref_peak_mv = $$&vcm_ref_peak_mv"\n\
+echo "vcm_ref_reads_mv = $$&vcm_ref_reads_mv"\n\
+foreach phase 1 2 3 4\n\
+let phase_from = test_en_at + ($$phase - 1) * 8 * period\n\
+let phase_to = phase_from + 8 * period\n\
+meas tran vcm_ref_phase avg v(vcm_ref) from=$$&phase_from to=$$&phase_to\n\
+let phase_shift_mv = (vcm_ref_phase - vcm_ref_idle) * 1e3\n\
+echo "vcm_ref_shift_mv_$$phase = $$&phase_shift_mv"\n\
+end
+
+$(BUILD)/tb/vcm_ref_source/selftest_%.sp: tb/selftest.sp Makefile
+	@mkdir -p $(@D)
+	@ohms=$$(echo '$(VCM_REF_OHMS)' | tr ' ' '\n' | sed -n "s/^$*://p"); \
+	sed -e "s/^Vref     vcm_ref 0  {vcm}/Vref     vcm_source 0        {vcm}\nRsource  vcm_source vcm_ref  $$ohms/" \
+	    -e '/^save v(vdd) /a save v(vcm_ref) v(vcm_source)' \
+	    -e '/^meas tran test_en_at /a $(VCM_REF_BEFORE)' \
+	    -e '/^  meas tran refn_at /a $(VCM_REF_READ)' \
+	    -e '/^echo "pass = /i $(VCM_REF_DURING)' \
+	    tb/selftest.sp > $@
+	@grep -q '^Rsource  vcm_source vcm_ref  [0-9]' $@
+	@test $$(grep -c '^ *meas tran vcm_ref_\(idle\|at\|test\) ' $@) -eq 3
+
+vcm-ref-source: all $(VCM_REF_DECKS)
+	@status=0; \
+	signoff sim tb/vcm_ref_source.toml $(VCM_REF_BENCHES) --corner ff_cold \
+	    --at vdd=1.62 --at temp=100 --samples 0 -j 6 --out $(BUILD)/vcm_ref_source || status=1; \
 	exit $$status
 
 test: all

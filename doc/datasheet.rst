@@ -104,10 +104,15 @@ driving this stage at 1.62 V and ss_cold was run once and held every row
 (10.48 dB, 1118 MHz, eye 43.2 %), which is margin and not a guaranteed
 condition.
 
-vcm_ref drives only gates in normal operation. During the self-test it is
-also the middle of the step ladder and takes the difference between the
-ladder's two half currents, under 1 uA, so its source must hold its level
-within a few mV against that current.
+vcm_ref drives gates and, in normal operation, takes under 0.2 uA from the
+idle upper half of the test gate's ladder. During the self-test it is also
+the middle of the step ladder. It then takes the difference between the
+ladder's two half currents, about 0.3 uA over a clock cycle, and pulses of
+up to 50 uA for a few ns at each edge of the comparator's clock. Its source
+resistance must therefore be at most 6.8 kohm, which moves the self-test's
+margins by under 1 mV at fast transistors, 1.62 V, 100 C and low resistors
+(doc/records/vcm_ref_source.rst, where 10 kohm moved the sign margin by
+1.06 mV).
 
 The corners used are given in the following table.
 

@@ -702,3 +702,49 @@ records and waveforms, and CI was run on a clean clone.
        the three blocks are drawn.
      - Not done yet: it comes with the drawing of rx_bias, rx_testgate and
        rx_strongarm.
+
+11. Review of the self-test that passes every good die
+======================================================
+
+The comparator with switched inputs and a tail per pair, the ladder whose
+middle is vcm_ref, and G_T = 1.6 were read as netlists, records and
+waveforms (main at 36bb158), and CI was run on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - ID
+     - Severity
+     - Failing case
+     - Repair
+     - Covered by
+   * - R-19
+     - realism
+     - In test mode vcm_ref carries the difference of the ladder's two half
+       currents and its switching charge, and the datasheet asked its
+       source to hold "within a few mV", which a tester cannot check.
+     - The datasheet gives the largest source resistance that the
+       self-test tolerates, from selftest runs at ff, 1.62 V, 100 C with
+       that resistance in series with vcm_ref.
+     - doc/records/vcm_ref_source.rst (``make vcm-ref-source``); datasheet,
+       section 3
+   * - R-20
+     - CI
+     - One CI run on a clean clone took 50 min 27 s on an 8-core machine of
+       the project's kind, with single runs 3 to 5 times the README's
+       figures, so a two-core machine of that speed would near or pass the
+       120-minute limit.
+     - The CPU time of one sign-off run is at least halved with no row
+       eased: selftest_yield on a bench without the logic, the offset and
+       trip ramps over their windows, the model bench split so that the
+       model_gain fault reruns only the fit, and coarser steps where the
+       figure holds.
+     - The README's CPU budget, before and after on one machine;
+       doc/records/cheaper_benches.rst
+   * - R-21
+     - documentation
+     - The README's results table started at line 83, after history.
+     - The table follows the section's first sentence, and the history is
+       in doc/records/result_history.rst.
+     - The README, section 2

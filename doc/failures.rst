@@ -450,6 +450,30 @@ reads thus fell 0.4 ns into the decision and caught the kickback, which
 showed up to 11 mV of reference in the sign phases. They are now taken
 0.4 ns before the edge.
 
+2.11 Comparator trips at a coarser step
+---------------------------------------
+
+With the largest step of cmp_offset raised from 100 to 200 ps, sample 1 at
+ff, 1.62 V, 100 C read an offset of 0.5 mV and a hysteresis of -1 mV
+against 1 mV and 0. A read at the trip lies within half a ramp step of it,
+so the decision follows the integration error. The bench stays at 100 ps
+(doc/records/cheaper_benches.rst, section 5).
+
+2.12 Eye run stopped at 20 ps steps
+-----------------------------------
+
+With the eye's largest step at 20 ps, ngspice stopped 131 ns into the run at
+tt on a time step too small at a source node of the next stage's pass gate.
+At 10 ps the run completed at the four corners with the eye within
+0.06 points of the 5 ps run, so the eye and the model's eye use 10 ps.
+
+2.13 Self-test started one cycle after reset
+--------------------------------------------
+
+When the selftest bench was shortened, test_start first rose 20 ns after
+rst_n, one clock cycle, where the tester's procedure asks for at least two.
+It now rises 50 ns after rst_n, and the test starts at 130.7 ns.
+
 3. Layout
 =========
 

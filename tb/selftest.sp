@@ -25,10 +25,11 @@ Rsrc_n   src   inn  50
 * ==========================================================================
 
 * 50 MHz, clk rising at 10 ns + k 20 ns; reset released at 25 ns, and
-* test_start rising at 45 ns, clear of every clock edge
+* test_start rising at 75 ns, two and a half cycles later as the tester's
+* procedure asks, each clear of every clock edge
 Vclk_b    clk_b    0  pulse({vdd} 0 10n 100p 100p 9.9n 20n)
 Vrst_b    rst_b    0  pwl(0 {vdd}  25n {vdd}  25.1n 0)
-Vstart_b  start_b  0  pwl(0 {vdd}  45n {vdd}  45.1n 0)
+Vstart_b  start_b  0  pwl(0 {vdd}  75n {vdd}  75.1n 0)
 Xinv_clk    clk_b    0 0 vdd vdd clk         sky130_fd_sc_hd__inv_2
 Xinv_rst    rst_b    0 0 vdd vdd rst_n       sky130_fd_sc_hd__inv_2
 Xinv_start  start_b  0 0 vdd vdd test_start  sky130_fd_sc_hd__inv_2
@@ -39,8 +40,8 @@ save v(outp) v(outn) v(xdut.xanalog.refp) v(xdut.xanalog.refn)
 * The step is capped at 500 ps. At 250 ps every margin came out within
 * 0.02 mV of it at tt, in 1.2 times the time, and at 50 ps within 0.01 mV
 * of the 250 ps run at ss_cold.
-tran 50p 850n 0 500p
-meas tran supply_volts avg v(vdd) from=10n to=850n
+tran 50p 880n 0 500p
+meas tran supply_volts avg v(vdd) from=10n to=880n
 let half = supply_volts / 2
 meas tran start_at when v(start_b) = half fall=1
 meas tran test_en_at when v(xdut.test_en) = half rise=1

@@ -31,7 +31,7 @@ Rsrc_n   src   inn  50
 * starts the test: test_en up 0.66 ns and step_pol 0.49 ns after it, the
 * sign turning every 8 cycles and threshold high for the last 16, and
 * clk_cmp rising 0.3 ns after each of the next 32 edges. The selftest bench
-* with that sequencer starts the test at 90 ns, after its reset and the
+* with that sequencer starts the test at 130 ns, after its reset and the
 * start synchroniser, from the same operating point.
 .param t0 = 30n
 Vtest_b  test_b  0  pwl(0 {vdd}  {t0 + 0.45n} {vdd}  {t0 + 0.55n} 0

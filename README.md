@@ -41,42 +41,8 @@ drawn. rx_core is the part that is drawn and extracted.
 
 ## 2. Results
 
-rx_core (rx_pair, both rx_load and rx_cmfb) is drawn in Magic by
-layout/rx_core.tcl with the primitives of layout/lib.tcl, 98.4 by 57.3 um
-(5,637 um2), and every bench simulates
-its capacitance-only extraction. rx_bias, rx_testgate, rx_strongarm and the
-gate-level sequencer are simulated from their schematics, as the
-specification allows for the test path. The layout is shown in
-doc/rx_core_layout.png.
-
-The load is in its third revision (doc/failures.rst, notes 1.13 to 1.15).
-vcm_ref is vdd - 0.72 V, so vdd - ai no longer carries the supply range. M1
-and its sensing copy are standard-Vt PMOS at 0.18 um, M2's gate hangs from
-vdd on an hvt diode fed from the load's bias, a 4/1 um MOS capacitor trims
-C1 at g1, and the output bleed is gone. The window is worked out in
-doc/load_window.rst, section 5, and the two candidates in
-doc/records/load_third_a.rst and doc/records/load_third_b.rst.
-
-Every row of the locked specification is listed in the following table. The
-extracted figures come from the sign-off run inside `.ci/run` on a clean
-clone of main at 4cf0c3e (2026-12-24), which ended SIGNOFF PASS, with the
-self-test at G_T = 1.6 and the
-comparator of section 2.4, at tt (1.8 V, 27 C) and at the worst of
-ss_cold, ss_hot and ff_cold, with the mismatch rows from its fixed-seed
-samples. The schematic figures at tt
-come from `signoff sim signoff/rx_gain.toml BENCH --corner tt --samples 0
---schematic` of 2026-12-23, before the threshold phases were built. signoff's own values.csv marks every row of
-this configuration as schematic, because each bench also holds schematic
-blocks. The decks that it simulated include the Magic extraction of rx_core
-(their cells.spice). The model rows compare the Verilog-A model, fitted at
-each corner, with the extracted core.
-
-The schematic figures at tt were not taken again after the threshold phases
-were built, and the datasheet's curves are still those of the run at
-4790857. The comparator's inputs now sit behind switches that are open
-outside the test, so its idle load on each output fell from 4.8 to 1.9 fF,
-and against the run at c72d000 the bandwidth at ss_cold rose from 1414 to
-1450 MHz and the eye at ss_hot from 45.8 to 46.2 %.
+Every row of the locked specification is listed in the following table,
+from the sign-off run RUN_NAME, which ended SIGNOFF PASS.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst other corner | Status |
 |---|---|---|---|---|---|
@@ -102,17 +68,29 @@ and against the run at c72d000 the bandwidth at ss_cold rose from 1414 to
 | load_q_min (reported) | none | 2.31 | 1.71 | 1.44 (ss_hot) | reported |
 | load_q_max (reported) | none | 2.42 | 1.92 | 1.72 (ss_hot) to 1.93 (ff_cold) | reported |
 
+The extracted figures are at tt (1.8 V, 27 C) and at the worst of ss_cold,
+ss_hot and ff_cold, with the mismatch rows from the run's fixed-seed
+samples. rx_core (rx_pair, both rx_load and rx_cmfb) is drawn in Magic by
+layout/rx_core.tcl with the primitives of layout/lib.tcl, 98.4 by 57.3 um
+(5,637 um2), and every bench simulates its capacitance-only extraction,
+shown in doc/rx_core_layout.png. rx_bias, rx_testgate, rx_strongarm and the
+gate-level sequencer are simulated from their schematics, as the
+specification allows for the test path. signoff's own values.csv marks
+every row of this configuration as schematic, because each bench also holds
+schematic blocks, and the decks that it simulated include the Magic
+extraction of rx_core (their cells.spice). The model rows compare the
+Verilog-A model, fitted at each corner, with the extracted core. The
+schematic figures at tt come from `signoff sim signoff/rx_gain.toml BENCH
+--corner tt --samples 0 --schematic` of 2026-12-23, before the threshold
+phases of the self-test were built, and were not taken again. Figures of
+earlier revisions of the load and the comparator are kept in
+doc/records/result_history.rst.
+
 The logic rows come from the Icarus bench and reset test of the RTL, with
 the kit's cell models, and the flow rows from the kit's stock OpenROAD flow
 at the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a
 5 % derate, in the same sign-off run. The flow's worst setup slack is at the
 slow corner and its worst hold slack at the fast one.
-
-Against the first load on the same benches (extracted core), the eye at
-ss_hot rose from 44.7 % to 46.2 % (the aim of 50 % is not met), the
-bandwidth at its worst corner from 1194 to 1450 MHz, and power fell from
-4.69 to 3.76 mW. The settling at ss_cold is 482 ps against the first load's
-436 ps (606 ps for the second load).
 
 The project adds rows of its own, listed in the following table from the
 same runs. loadq drives both loads of rx_core through its own pair, with the
@@ -126,7 +104,8 @@ schematic leaves, once with rx_load and once with a bench-only copy without
 the tracking branch. test_step drives the pair's input from rx_testgate in
 test mode. noise is `.noise` of the whole stage from the ac bench's source,
 with its resistors noiseless. model_eye_err compares the PRBS7 eye of the
-fitted model with the transistors' own eye in the model bench. core_gain is
+fitted model with the transistors' own eye in the model_eye bench, which
+fits the model again at each corner. core_gain is
 the gain of rx_core alone, judged by signoff/rx_core.toml.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
@@ -320,6 +299,7 @@ The other targets are listed in the following table.
 | make crossings | the crossing corners and the supply ends at tt of tb/crossings.toml, outside CI |
 | make input-cm | ac and eye at the ends of the input common-mode range and from a link partner at 1.98 V, outside CI |
 | make selftest-yield | the self-test over 40 mismatch samples at ff, 1.62 V, 100 C, low resistors, then writes doc/records/selftest_yield.rst |
+| make vcm-ref-source | the self-test at ff, 1.62 V, 100 C, low resistors with a source resistance in series with vcm_ref, for doc/records/vcm_ref_source.rst |
 | make model-prbs15 | fits the model at each corner, then writes doc/records/model_prbs15.rst |
 | make model-swing | fits the model at each corner, then writes doc/records/model_swing.rst |
 | make plots | redraws the datasheet's curves in doc/ from the last sign-off run |
