@@ -440,7 +440,10 @@ A good die at that condition fails only when its combined offset exceeds
 29.4 mV (3.8 sigma) in one of the two threshold phases, so about 1.4 in
 10,000 good dies can fail the test there, and fewer than 1 in 10,000 at
 every other condition. The selftest_yield row holds the self-test over 20
-mismatch samples at that condition, and the record of 40 samples there
+mismatch samples at that condition, read on a bench that drives the
+sequencer's outputs from kit inverters on its own timing, whose margins lie
+within 0.06 mV of the gate-level bench's on the same samples
+(doc/records/cheaper_benches.rst). The record of 40 samples there
 (doc/records/selftest_yield.rst, ``make selftest-yield``) gives each sample.
 
 7.4 What a pass proves

@@ -105,7 +105,9 @@ the tracking branch. test_step drives the pair's input from rx_testgate in
 test mode. noise is `.noise` of the whole stage from the ac bench's source,
 with its resistors noiseless. model_eye_err compares the PRBS7 eye of the
 fitted model with the transistors' own eye in the model_eye bench, which
-fits the model again at each corner. core_gain is
+fits the model again at each corner. selftest_yield reads the self-test on
+the selftest_reads bench, which drives the sequencer's outputs from kit
+inverters on its timing (doc/records/cheaper_benches.rst). core_gain is
 the gain of rx_core alone, judged by signoff/rx_core.toml.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst corner | Status |
