@@ -132,7 +132,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 BENCHES := ac eye cmfb step startup selftest selftest_reads power offset cmp_offset \
-           cmp_threshold hd3 loadq headroom test_step noise loadq_tracking model model_eye
+           cmp_threshold hd3 loadq headroom test_step noise loadq_tracking model
 
 # Every bench once at tt, without the mismatch samples
 tt: all

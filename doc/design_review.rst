@@ -456,7 +456,9 @@ was eased.
        bench reads it at 40 cycles (955 ns) and stops at 960 ns, the logic
        bench checks it at 40 cycles (452 checks, none failed), and the
        tester's procedure reads it at 40 cycles. The CI time of the clean
-       clone is in the README, section 4.
+       clone is in the README, section 4. Since da2b194 the selftest bench
+       raises test_start at 75 ns, reads test_pass 40 cycles later
+       (875 ns) and stops at 880 ns.
    * - DR-21
      - blocks CI
      - load_q_min already stands in the locked limits as a stretch row, so a

@@ -26,6 +26,7 @@ import numpy as np
 
 from measure import common, eye, loopgain, prbs
 from measure.common import InputError, NoValue
+from model.bench import STAGE_EYE
 
 CORNERS       = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 VALUES_FILE   = Path("spec") / "values.csv"
@@ -198,7 +199,7 @@ def plot_ac(runs, out):
 def plot_eye(runs, out):
     values_folder, rows = runs.values()
     corner, listed = worst_corner(rows, EYE_ROW)
-    folder, path = runs.find("eye", corner, eye.TRAN_FILE)
+    folder, path = runs.find("eye", corner, Path(STAGE_EYE) / eye.TRAN_FILE)
     table = common.read_table(path, "time", ["vout"])
     try:
         offsets, traces, bits, figures = fold_eye(table.scale, table.column("vout"))

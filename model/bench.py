@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==========================================================================
-# bench.py    model benches: block runs, fit, model against transistors
+# bench.py    model and eye benches: block runs, fit, model against transistors
 # ==========================================================================
 
 import os
@@ -25,6 +25,9 @@ MODEL_DECK = ROOT / "tb" / "model_ac.sp"
 EYE_DECK = ROOT / "tb" / "eye.sp"
 MODEL_EYE_DECK = ROOT / "tb" / "model_eye.sp"
 CARD = "model_params.inc"
+STAGE_EYE = "eye_transistors"   # the eye bench's folder of the transistors' run
+MODEL_EYE_FIGURES = ["eye_err_pts", "model_eye_pct", "model_errors", "model_swing_mv",
+                     "model_channel_loss_db"]
 OSDI = ROOT / "build" / "model" / "rx_gain.osdi"
 CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -217,23 +220,27 @@ def bench_fit(folder, header, netlist, corner):
 
 
 def bench_eye(folder, header, netlist, corner):
-    """The fit, then the PRBS7 eyes of the model and of the transistors."""
+    """The transistors' PRBS7 eye, then the fit and the model's eye in the same drive.
+
+    The transistors' figures are the eye bench's own. When the model's part
+    fails, they are still printed, and the model's figures are printed as
+    having no value, with the reason.
+    """
     report = common.Report()
-    _, _, card = fit_model(folder, header, netlist, corner)
-
-    # The model's first, as it is the shorter
-    model_eye = eye_run(MODEL_EYE_DECK, Path(folder) / "eye_model", header, netlist, card)
-    stage_eye = eye_run(EYE_DECK, Path(folder) / "eye_transistors", header, netlist)
-
+    stage_eye = eye_run(EYE_DECK, Path(folder) / STAGE_EYE, header, netlist)
+    for name, value in stage_eye.figures.items():
+        report.set(name, value)
+    try:
+        _, _, card = fit_model(folder, header, netlist, corner)
+        model_eye = eye_run(MODEL_EYE_DECK, Path(folder) / "eye_model", header, netlist, card)
+    except (RunError, InputError, NoValue) as error:
+        report.lack(MODEL_EYE_FIGURES, f"the model's eye: {error}")
+        return report
     report.set("eye_err_pts", abs(model_eye["eye_pct"] - stage_eye["eye_pct"]))
-    report.set("eye_pct", model_eye["eye_pct"])
-    report.set("transistor_eye_pct", stage_eye["eye_pct"])
-    report.set("eye_errors", model_eye["errors"])
-    report.set("transistor_eye_errors", stage_eye["errors"])
-    report.set("swing_mv", model_eye["swing_mv"])
-    report.set("transistor_swing_mv", stage_eye["swing_mv"])
-    report.set("channel_loss_db", model_eye["channel_loss_db"])
-    report.set("transistor_channel_loss_db", stage_eye["channel_loss_db"])
+    report.set("model_eye_pct", model_eye["eye_pct"])
+    report.set("model_errors", model_eye["errors"])
+    report.set("model_swing_mv", model_eye["swing_mv"])
+    report.set("model_channel_loss_db", model_eye["channel_loss_db"])
     return report
 
 

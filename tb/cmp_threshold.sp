@@ -26,8 +26,9 @@ Cwref_n  refn  0  5f
 
 * The pair's input ramps in place of the step, by 0.25 mV a clock: up with
 * the reference at +V_T, then down with it at -V_T. At the four corners the
-* trip lies at 25.6 to 30.4 mV of input, so each ramp spans 22 to 35 mV.
-Vramp    ramp    0  pwl(0 22m  100n 22m  1140n 35m  1140.1n -22m  1240n -22m  2280n -35m)
+* trip lies at 25.6 to 30.4 mV of input, so each ramp spans 23 to 32.5 mV,
+* and at each clock edge it lies on an odd multiple of 0.125 mV.
+Vramp    ramp    0  pwl(0 23m  100n 23m  860n 32.5m  860.1n -23m  960n -23m  1720n -32.5m)
 Bp       gp      0  v = v(vcm_ref) + v(ramp) / 2
 Bn       gn      0  v = v(vcm_ref) - v(ramp) / 2
 
@@ -35,10 +36,10 @@ Bn       gn      0  v = v(vcm_ref) - v(ramp) / 2
 * Test pins through kit inverters
 * ==========================================================================
 
-* test_en and threshold high from 10 ns, step_pol low from 1140 ns; 50 MHz
+* test_en and threshold high from 10 ns, step_pol low from 860 ns; 50 MHz
 * clock rising at 10 ns + k 20 ns
 Vtest_b  test_b  0  pwl(0 {vdd}  10n {vdd}  10.1n 0)
-Vpol_b   pol_b   0  pwl(0 {vdd}  10n {vdd}  10.1n 0  1140n 0  1140.1n {vdd})
+Vpol_b   pol_b   0  pwl(0 {vdd}  10n {vdd}  10.1n 0  860n 0  860.1n {vdd})
 Vclk_b   clk_b   0  pulse({vdd} 0 10n 100p 100p 9.9n 20n)
 Xinv_test  test_b  0 0 vdd vdd test_en    sky130_fd_sc_hd__inv_2
 Xinv_thr   test_b  0 0 vdd vdd threshold  sky130_fd_sc_hd__inv_2
@@ -47,15 +48,15 @@ Xinv_clk   clk_b   0 0 vdd vdd clk        sky130_fd_sc_hd__inv_2
 
 .control
 save v(dout) v(vdd) v(outp) v(outn) v(refp) v(refn)
-tran 50p 2280n 0 250p
-meas tran supply_volts avg v(vdd) from=0 to=2280n
+tran 50p 1720n 0 250p
+meas tran supply_volts avg v(vdd) from=0 to=1720n
 let half = supply_volts / 2
 let period = 20n
 
 * Each trip is the output difference 0.4 ns before the clk edge whose
 * decision changed dout, less half the output's move in one clock
-meas tran up_at when v(dout) = half rise=1 from=200n to=1140n
-meas tran down_at when v(dout) = half fall=1 from=1340n to=2280n
+meas tran up_at when v(dout) = half rise=1 from=200n to=860n
+meas tran down_at when v(dout) = half fall=1 from=1060n to=1720n
 let up_edge = 10n + floor((up_at - 10n) / period) * period - 0.4n
 let up_last = up_edge - period
 let down_edge = 10n + floor((down_at - 10n) / period) * period - 0.4n

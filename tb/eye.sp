@@ -26,12 +26,13 @@ let response = mag(v(inp) - v(inn))
 let loss_db = db(response[0]) - db(response)
 wrdata eye_ac.txt loss_db
 
-* Holds, then two PRBS7 periods. Steps of up to 10 ps give the eye within
-* 0.06 points of 5 ps steps at the four corners, in three quarters of the
-* time. At 20 ps the run stopped on a time step too small at tt.
+* Holds, then two PRBS7 periods, in steps of up to 5 ps. At 10 ps the eye
+* moved by 0.05 points at most, but the model's eye error, a difference of
+* two eyes, by 1.3 % of itself, and at 20 ps the run stopped on a time step
+* too small at tt.
 destroy all
 save v(outp) v(outn)
-tran 5p 152n 0 10p
+tran 5p 152n 0 5p
 let vout = v(outp) - v(outn)
 linearize vout
 wrdata eye_tran.txt vout

@@ -34,7 +34,7 @@ wrdata eye_ac.txt loss_db
 * Holds, then two PRBS7 periods, as in tb/eye.sp
 destroy all
 save v(outp) v(outn)
-tran 5p 152n 0 10p
+tran 5p 152n 0 5p
 let vout = v(outp) - v(outn)
 linearize vout
 wrdata eye_tran.txt vout

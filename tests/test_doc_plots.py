@@ -86,7 +86,9 @@ def write_run(run, worst="ss_hot"):
                     {"frequency": FREQUENCY, "gain_dbv": 20 * np.log10(np.abs(gain)),
                      "phase_deg": np.degrees(np.angle(gain))})
         write_loop(bench_folder(run, "cmfb", corner) / loopgain.LOOP_FILE, two_pole_runs()[1])
-    write_table(bench_folder(run, "eye", worst) / eye.TRAN_FILE, {"time": time, "vout": vout})
+    stage_eye = bench_folder(run, "eye", worst) / "eye_transistors"
+    stage_eye.mkdir()
+    write_table(stage_eye / eye.TRAN_FILE, {"time": time, "vout": vout})
     steps = np.arange(-100, 101, 25.0)
     for corner in plots.LOADQ_CORNERS:
         write_table(bench_folder(run, "loadq_tracking", corner) / plots.LOADQ_FILE,

@@ -184,11 +184,20 @@ def test_fit_bench_runs_the_fit_and_the_model_ac(tmp_path, monkeypatch):
 def test_eye_bench_eyes_and_their_difference(tmp_path, monkeypatch):
     runs = fake_bench(monkeypatch, tmp_path, (0.8, 0.2), (0.75, 0.25))
     report = bench.bench_eye(tmp_path, "header", "netlist", "tt")
-    assert report["eye_pct"] == pytest.approx(60.0, abs=0.01)
-    assert report["transistor_eye_pct"] == pytest.approx(50.0, abs=0.01)
+    assert report["eye_pct"] == pytest.approx(50.0, abs=0.01)
+    assert report["model_eye_pct"] == pytest.approx(60.0, abs=0.01)
     assert report["eye_err_pts"] == pytest.approx(10.0, abs=0.02)
-    assert [deck for deck, _ in runs] == ["model_blocks.sp", "model_pattern.sp",
-                                         "model_eye.sp", "eye.sp"]
+    assert report["errors"] == 0 and report["model_errors"] == 0
+    assert [deck for deck, _ in runs] == ["eye.sp", "model_blocks.sp", "model_pattern.sp",
+                                         "model_eye.sp"]
+
+
+def test_eye_bench_prints_the_eye_benchs_figures(tmp_path, monkeypatch):
+    # The transistors' figures are those that measure/eye.py gives on the same files
+    fake_bench(monkeypatch, tmp_path, (0.8, 0.2), (0.75, 0.25))
+    report = bench.bench_eye(tmp_path, "header", "netlist", "tt")
+    alone = eye.measure(tmp_path / "eye_transistors")
+    assert alone.figures == {name: report[name] for name in alone.figures}
 
 
 def test_eye_bench_err_is_absolute(tmp_path, monkeypatch):
@@ -227,14 +236,28 @@ def test_main_needs_signoff(tmp_path, monkeypatch, capsys):
     assert "'SIGNOFF_DIR' is not set, run under signoff" in capsys.readouterr().err
 
 
-def test_eye_bench_fails_without_the_model_eye(tmp_path, monkeypatch, capsys):
-    # A model eye with no swing gives no eye, so no figure at all
+def test_eye_bench_keeps_the_transistors_eye_without_the_model_eye(tmp_path, monkeypatch,
+                                                                   capsys):
+    # A model eye with no swing gives no model figure, and the eye row keeps its own
     fake_bench(monkeypatch, tmp_path, (0.01, 0.0), (0.8, 0.2))
     set_signoff_env(monkeypatch, tmp_path)
-    assert bench.main(["eye"]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "eye_model: DC output swing" in captured.err
+    assert bench.main(["eye"]) == 0
+    out = capsys.readouterr().out
+    assert "eye_pct = " in out and "errors = 0" in out
+    assert "model_eye_pct = " not in out
+    for name in bench.MODEL_EYE_FIGURES:
+        assert f"note: {name} has no value: the model's eye: eye_model: DC output swing" in out
+
+
+def test_eye_bench_keeps_the_transistors_eye_without_the_compiled_model(tmp_path,
+                                                                        monkeypatch):
+    runs = fake_bench(monkeypatch, tmp_path, (0.8, 0.2), (0.75, 0.25))
+    monkeypatch.setattr(bench, "OSDI", tmp_path / "absent.osdi")
+    report = bench.bench_eye(tmp_path, "header", "netlist", "tt")
+    assert report["eye_pct"] == pytest.approx(50.0, abs=0.01)
+    assert "eye_err_pts" not in report
+    assert "absent.osdi is missing" in report.missing["eye_err_pts"]
+    assert [deck for deck, _ in runs] == ["eye.sp"]
 
 
 def test_eye_bench_fails_without_the_transistor_eye(tmp_path, monkeypatch):

@@ -13,8 +13,9 @@ Every figure comes from ngspice 45 on 2026-12-24, on the extracted rx_core
 with rx_bias, rx_testgate and rx_strongarm from their schematics. The old
 figures are those of the sign-off run inside ``.ci/run`` on a clean clone of
 main at 36bb158 (its build/signoff/rx_gain). The new ones come from
-``signoff sim`` on the tree of the commit that adds this record, with the
-command given in each section. A mismatch sample of the same number has the
+``signoff sim`` on the tree of the commit that adds this record (15630d8),
+and those of section 4 on the tree of 3436b83, with the command given in
+each section. A mismatch sample of the same number has the
 same draw for every device of the stage in both benches, because the stage's
 instances come first and in the same order.
 
@@ -111,12 +112,13 @@ at each corner, the following table gives the trips, old / new.
 -----------------------------
 
 The selftest bench now releases reset at 25 ns and raises test_start at
-45 ns, so test_en rises at 90.7 ns in place of 210.7 ns, and the run ends at
-850 ns, after test_pass is read 40 cycles after test_start. The stage starts
-from the same operating point. At tt the margins came out at 145.864 and
-66.281 mV against 145.852 and 66.281 mV, and at fast transistors, 1.62 V,
-100 C and low resistors at 111.854 and 32.144 mV against 111.843 and
-32.138 mV (old start, 250 ps steps).
+75 ns, two and a half clock cycles later as the tester's procedure asks, so
+test_en rises at 130.7 ns in place of 210.7 ns, and the run ends at 880 ns,
+after test_pass is read 40 cycles after test_start (875 ns). The stage
+starts from the same operating point. At tt (``signoff sim
+signoff/rx_gain.toml selftest --corner tt``) the margins came out at 145.85
+and 66.27 mV against 145.85 and 66.26 mV with the old start, both at 500 ps
+steps. FF_FIGURES
 
 5. Time steps
 -------------
