@@ -129,8 +129,8 @@ ff_cold   ff      1.98 V 0 C   low
 =============================
 
 The rows of the specification and of the project are given in the following
-table. Every value comes from the sign-off run inside ``.ci/run`` on a clean
-clone of main at 4cf0c3e (2026-12-24, its spec/values.csv), with core_gain
+table. Every value comes from the sign-off run on a clean clone of main at
+5f9ba51 (2026-12-24, its spec/values.csv, README section 4), with core_gain
 from ``signoff run signoff/rx_core.toml`` in the same run. "Extracted core"
 means that the benches simulated the Magic extraction of rx_core, with the
 test path, bias and comparator from their schematics. The worst value is the
@@ -190,7 +190,7 @@ positive.
 ============================= ========== ========== ========== ==========
 Row                           tt         ss_cold    ss_hot     ff_cold
 ============================= ========== ========== ========== ==========
-selftest_sign_margin          145.9 mV   157.7 mV   144.1 mV   131.6 mV
+selftest_sign_margin          145.8 mV   157.7 mV   144.1 mV   131.5 mV
 selftest_threshold_margin     66.3 mV    78.2 mV    64.8 mV    51.8 mV
 selftest_reference            80.0 mV    80.1 mV    80.2 mV    79.9 mV
 offset_sigma_least_gain       not run    not run    not run    3.09 mV (1)
@@ -291,9 +291,10 @@ bench fits it at each corner from block runs on the extracted core. A0 comes
 from the gain at 1 MHz, and the pole pair and zero from the stage's response
 to a PRBS9 pattern through the eye's channel at the eye's level, with the
 small-signal bandwidth held within 7 % of the stage's. The bench compares
-the model with the transistors in the ac bench's own source and load, and
-its PRBS7 eye with theirs through the channel. The fitted parameters are
-given in the following table, from the same run.
+the model with the transistors in the ac bench's own source and load. The
+eye bench runs the transistors' PRBS7 eye through the channel, fits the
+model again and compares the model's eye with theirs. The fitted parameters
+are given in the following table, from the same run.
 
 ======= ==== ========= ===== ========= ========== ========== ========= =========== ============== =================== ========= ==============
 Corner  A0   f_p (MHz) Q_p   f_z (MHz) V_lim (mV) f_cm (MHz) C_in (fF) R_out (ohm) Model bw (MHz) Transistor bw (MHz) Model eye Transistor eye

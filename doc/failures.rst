@@ -465,7 +465,8 @@ so the decision follows the integration error. The bench stays at 100 ps
 With the eye's largest step at 20 ps, ngspice stopped 131 ns into the run at
 tt on a time step too small at a source node of the next stage's pass gate.
 At 10 ps the run completed at the four corners with the eye within
-0.06 points of the 5 ps run, so the eye and the model's eye use 10 ps.
+0.06 points of the 5 ps run, so the eye and the model's eye first used
+10 ps (see 2.14).
 
 2.13 Self-test started one cycle after reset
 --------------------------------------------
@@ -473,6 +474,18 @@ At 10 ps the run completed at the four corners with the eye within
 When the selftest bench was shortened, test_start first rose 20 ns after
 rst_n, one clock cycle, where the tester's procedure asks for at least two.
 It now rises 50 ns after rst_n, and the test starts at 130.7 ns.
+
+2.14 Model's eye error at 10 ps steps
+-------------------------------------
+
+At 10 ps steps both eyes moved by 0.05 points at most, but model_eye_err,
+the difference of the model's eye and the transistors', moved by 1.2 % of
+itself at tt (1.482 to 1.500 points) and 1.3 % at ss_hot (0.674 to 0.665),
+over the 1 % allowed for a coarser step. Both eyes are back at 5 ps, and the
+eye bench now feeds the eye row and model_eye_err from one run of the
+transistors' eye, so both eyes at 5 ps took 761 and 844 s of CPU in two
+sign-off runs, against 800 s for the eye and model_eye benches at 10 ps
+(doc/records/cheaper_benches.rst, sections 5 to 7).
 
 3. Layout
 =========

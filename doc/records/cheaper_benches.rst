@@ -67,8 +67,10 @@ with ``--samples 20``).
 The largest gap is 0.051 mV, against the 0.5 mV allowed, and every pass bit
 agrees. Against the old gate-level bench of 36bb158 (250 ps steps, test at
 210 ns) the reads bench's margins differ by 0.050 mV at most over the same
-20 samples. One reads run takes 26 to 35 s of CPU against 125 to 200 s for
-the gate-level bench.
+20 samples. In the sign-off runs of section 7, one reads run took 13 to
+23 s of CPU, one gate-level run of 5f9ba51 (880 ns at 500 ps steps) 77 to
+93 s, and one gate-level run of 36bb158 (960 ns at 250 ps steps) 103 to
+143 s (README, section 4).
 
 2. Comparator offset over windows
 ---------------------------------
@@ -94,19 +96,27 @@ and -1 mV in one, in both.
 
 cmp_threshold ramped the pair's input from 20 to 45 mV and from -20 to
 -45 mV, 4.2 us at 0.25 mV a clock. At the four corners the trips lay at
-25.6 to 30.4 mV of input, so the ramps now run from 22 to 35 mV and from
--22 to -35 mV with the same 100 ns holds and the same grid, 2.28 us. From
-``signoff sim signoff/rx_gain.toml cmp_threshold --corner C --samples 0``
-at each corner, the following table gives the trips, old / new.
+25.6 to 30.4 mV of input, so the ramps first ran from 22 to 35 mV and from
+-22 to -35 mV (2.28 us), and now run from 23 to 32.5 mV and from -23 to
+-32.5 mV, 1.72 us, with the same 100 ns holds. At every clock edge the ramp
+lies on an odd multiple of 0.125 mV in all three, so the comparator sees
+the same inputs near its trip. From ``signoff sim signoff/rx_gain.toml
+cmp_threshold --corner C --samples 0`` at each corner (4.2 us and 2.28 us)
+and ``signoff sim signoff/rx_gain.toml eye cmp_threshold`` (1.72 us), the
+following table gives the trips.
 
-   ========  ======================  ======================
-   Corner    trip_pos_mv             trip_neg_mv
-   ========  ======================  ======================
-   tt        80.182 / 80.182         -80.182 / -80.182
-   ss_cold   81.3026 / 81.3026       -81.3028 / -81.3028
-   ss_hot    81.4674 / 81.4674       -81.4676 / -81.4676
-   ff_cold   80.1795 / 80.1795       -80.1805 / -80.1805
-   ========  ======================  ======================
+   ========  ==============================  ==============================
+   Corner    trip_pos_mv, 4.2 / 2.28 / 1.72  trip_neg_mv, 4.2 / 2.28 / 1.72
+   ========  ==============================  ==============================
+   tt        80.182 / 80.182 / 80.182        -80.182 / -80.182 / -80.182
+   ss_cold   81.3026 / 81.3026 / 81.3026     -81.3028 / -81.3028 / -81.3028
+   ss_hot    81.4674 / 81.4674 / 81.4673     -81.4676 / -81.4676 / -81.4676
+   ff_cold   80.1795 / 80.1795 / 80.1795     -80.1805 / -80.1805 / -80.1805
+   ========  ==============================  ==============================
+
+The earliest trip, at ss_cold, comes 5.6 clocks (1.4 mV) after the start
+of the window that the measure reads, and the latest, at ff_cold, 8.5
+clocks (2.1 mV) before its end. A trip outside the window fails the run.
 
 4. Gate-level self-test start
 -----------------------------
@@ -118,7 +128,10 @@ after test_pass is read 40 cycles after test_start (875 ns). The stage
 starts from the same operating point. At tt (``signoff sim
 signoff/rx_gain.toml selftest --corner tt``) the margins came out at 145.85
 and 66.27 mV against 145.85 and 66.26 mV with the old start, both at 500 ps
-steps. FF_FIGURES
+steps. Between the sign-off runs of 36bb158 and of 5f9ba51 (section 7), the
+sign margins moved by 0.026 mV at most over the four corners, the threshold
+margins by 0.041 mV and the least reference by 0.031 mV, and every read and
+test_pass stayed right.
 
 5. Time steps
 -------------
@@ -137,26 +150,72 @@ only within a row.
    selftest_reads, tt              250 ps: 145.868, 66.274 mV, 50 s    500 ps: 145.837, 66.252,   500 ps
                                                                        37 s
    hd3, tt                         5 ps: -53.889 dBc, 142 s            20 ps: -53.910 dBc, 44 s   20 ps
-   eye, tt                         5 ps: 50.046 %                      10 ps: 49.995 %, 84 s      10 ps
-   eye, ss_cold                    5 ps: 47.180 %                      10 ps: 47.162 %, 93 s      10 ps
-   eye, ss_hot                     5 ps: 46.155 %                      10 ps: 46.160 %, 89 s      10 ps
-   eye, ff_cold                    5 ps: 55.869 %                      10 ps: 55.824 %, 81 s      10 ps
+   eye, tt                         5 ps: 50.046 %                      10 ps: 49.995 %, 84 s      5 ps
+   eye, ss_cold                    5 ps: 47.180 %                      10 ps: 47.162 %, 93 s      5 ps
+   eye, ss_hot                     5 ps: 46.155 %                      10 ps: 46.160 %, 89 s      5 ps
+   eye, ff_cold                    5 ps: 55.869 %                      10 ps: 55.824 %, 81 s      5 ps
+   model_eye_err, tt               5 ps: 1.4819 points                 10 ps: 1.4998              5 ps
+   model_eye_err, ss_cold          5 ps: 1.4622                        10 ps: 1.4535              5 ps
+   model_eye_err, ss_hot           5 ps: 0.6742                        10 ps: 0.6654              5 ps
+   model_eye_err, ff_cold          5 ps: 1.3349                        10 ps: 1.3325              5 ps
    cmp_offset, sample 1            100 ps: offset 1 mV, hysteresis 0   200 ps: 0.5 mV, -1 mV      100 ps
    ==============================  ==================================  =========================  ==========
 
-The eye's 5 ps figures are the sign-off run's. At 20 ps the eye run at tt
-stopped on a time step too small, 131 ns into the run. The comparator's
-offset bench is kept at 100 ps, because at 200 ps a decision at the trip
-came out the other way. The model's eye follows the eye bench's 10 ps.
+The eye's 5 ps figures are the sign-off run's of 36bb158. At 20 ps the eye
+run at tt stopped on a time step too small, 131 ns into the run. The
+model_eye_err figures at 10 ps, with both eyes at 10 ps, are those of the
+sign-off run of 3436b83 (section 7). The eyes moved by 0.05 points at most,
+but model_eye_err, a difference of the two, by 1.2 % of itself at tt and
+1.3 % at ss_hot, over the 1 % allowed, so both eyes are kept at 5 ps
+(section 6). The comparator's offset bench is kept at 100 ps, because at
+200 ps a decision at the trip came out the other way.
 
-6. Model benches
-----------------
+6. Eye and model benches
+------------------------
 
 The model bench ran the block simulations, the fit, the model's AC sweep
 and the PRBS7 eyes of the model and of the transistors, and the model_gain
-fault reran all of it at four corners one after another. It is now two
-command benches of model/bench.py. model (``fit``) runs the block
-simulations, the fit and the model's AC sweep, and feeds model_bw and
-model_gain. model_eye (``eye``) runs the same fit, then both eyes, and
-feeds model_eye_err. The fit runs twice at each corner, and the fault runs
-no eye.
+fault reran all of it at four corners one after another. The eye bench ran
+the transistors' PRBS7 eye once more at each corner. Both are now command
+benches of model/bench.py. model (``fit``) runs the block simulations, the
+fit and the model's AC sweep, and feeds model_bw and model_gain, so the
+model_gain fault runs no eye. eye (``eye``) runs the transistors' eye of
+tb/eye.sp, then the same fit and the model's eye of tb/model_eye.sp, and
+feeds the eye and function rows and model_eye_err from one run of each eye.
+Its transistors' figures are those that measure/eye.py gives on the same
+files (tests/test_model_bench.py), and they are printed even when the
+model's part fails, which then leaves model_eye_err without a value. The
+fit runs twice at each corner, and the transistors' eye once.
+
+The sign-off run of 5f9ba51 gave the eye, function, model_eye_err,
+model_bw and model_gain figures of the sign-off run of 36bb158 to the last
+printed digit at all four corners.
+
+7. Sign-off runs compared
+-------------------------
+
+Each run was a whole ``signoff run`` of signoff/rx_core.toml and then
+signoff/rx_gain.toml, rows and faults, on a clean clone of main beside a
+copy of shared/, after ``make all``, with the clone's venv on PATH as
+``make test`` sets it, with nothing else running on the 8-core machine, on
+2026-12-24. A first run of 36bb158 without the venv on PATH could not
+import scipy in the model bench, failed its model rows and is not counted.
+
+   =======  ========================================  ==================
+   Commit   What it holds                             Verdicts
+   =======  ========================================  ==================
+   36bb158  the benches before this work              both SIGNOFF PASS
+   3436b83  sections 1 to 5, eyes at 10 ps            both SIGNOFF PASS
+   5f9ba51  eyes back at 5 ps in one eye bench,       both SIGNOFF PASS
+            trip ramps of 1.72 us
+   =======  ========================================  ==================
+
+The run of 3436b83, once, between the first run of 36bb158 and the runs of
+5f9ba51, took 3406 s of CPU in all, of which 217 s in the eye bench and
+583 s in the model_eye bench, both at 10 ps.
+
+Against 36bb158, every row of the run of 5f9ba51 has the same figure to the
+last printed digit, except hd3 at tt (-53.889 to -53.910 dBc, 20 ps
+steps), the self-test margins (section 4) and selftest_trip_pos at ss_hot
+(81.4674 to 81.4673 mV). The CPU times of these runs are in the README,
+section 4.

@@ -42,7 +42,8 @@ drawn. rx_core is the part that is drawn and extracted.
 ## 2. Results
 
 Every row of the locked specification is listed in the following table,
-from the sign-off run RUN_NAME, which ended SIGNOFF PASS.
+from the sign-off run on a clean clone of main at 5f9ba51 (2026-12-24, the
+last run of section 4), which ended SIGNOFF PASS.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst other corner | Status |
 |---|---|---|---|---|---|
@@ -104,8 +105,9 @@ schematic leaves, once with rx_load and once with a bench-only copy without
 the tracking branch. test_step drives the pair's input from rx_testgate in
 test mode. noise is `.noise` of the whole stage from the ac bench's source,
 with its resistors noiseless. model_eye_err compares the PRBS7 eye of the
-fitted model with the transistors' own eye in the model_eye bench, which
-fits the model again at each corner. selftest_yield reads the self-test on
+fitted model with the transistors' own eye in the eye bench, which runs the
+transistors' eye for the eye row, then fits the model again at each corner
+and runs its eye. selftest_yield reads the self-test on
 the selftest_reads bench, which drives the sequencer's outputs from kit
 inverters on its timing (doc/records/cheaper_benches.rst). core_gain is
 the gain of rx_core alone, judged by signoff/rx_core.toml.
@@ -164,8 +166,8 @@ pattern through the eye's channel, at the eye's level, with the small-signal
 bandwidth held within 7 %, so model_bw reads 1.4 to 7.4 % and the model's
 PRBS7 eye lies within 1.5 points of the transistors' at every corner (51.5,
 48.6, 46.8 and 57.2 % against 50.0, 47.2, 46.2 and 55.9 % at tt, ss_cold,
-ss_hot and ff_cold, sign-off run at 4cf0c3e). The records too long for CI run on the model, fitted at
-each corner from the extracted core. `make model-prbs15` writes
+ss_hot and ff_cold, in the same run). The records too long for CI run on
+the model, fitted at each corner from the extracted core. `make model-prbs15` writes
 doc/records/model_prbs15.rst, the PRBS7 and PRBS15 eyes through the channel,
 and `make model-swing` writes doc/records/model_swing.rst, gain compression
 and HD3 from 100 to 600 mVpp differential output. Each record names the run
@@ -322,43 +324,75 @@ design is not signed off.
 | signoff/rx_gain.toml | models | every row of the specification, on the extracted core with the test path, bias and comparator from their schematics, and the five planted faults |
 | signoff/rx_core.toml | analog | rx_core alone: DRC in the kit's KLayout deck and Magic's full rules, LVS, extraction, the row core_gain and the layout fault |
 
-The CPU time of each bench in the sign-off run inside `.ci/run` on a clean
-clone of main at 4cf0c3e (2026-12-24), beside a copy of shared/ and with an
-empty HOME, is given in the following table with its budget. Each run is
-one ngspice thread, and signoff runs up to eight at a time, so a run's time
-is taken from the first to the last file of its folder, with the other
-seven cores busy. The budget is the CPU time that a bench may take in one
-sign-off run, and a change that would take a bench over it is cut first
-(fewer samples, coarser steps where the waveform allows), before any row is
-moved. No limit is ever eased for time.
+The CPU time of one whole sign-off run, `signoff run` on signoff/rx_core.toml
+and then on signoff/rx_gain.toml with every row and fault, is given in the
+following table for each bench, before and after the benches were made
+cheaper (doc/records/cheaper_benches.rst). Each was measured on one 8-core
+machine on 2026-12-24, with nothing else running, on a clean clone beside a
+copy of shared/ after `make all`, with the clone's venv on PATH as `make
+test` sets it: twice at 36bb158 (before) and twice at 5f9ba51 (after), in
+the order before, after, after, before. The totals are the user and system
+time of the two `signoff run` commands, from /usr/bin/time. The time of each
+bench is the CPU time of every process that ran in its folder under
+build/signoff, read from /proc every 0.3 s, and "signoff and builds" is the
+rest of the total: signoff itself, the netlists and the faults' rebuilds.
+Each ngspice run is one thread, and signoff runs up to eight at a time. The
+reference is the step bench's run at tt, which every sign-off run makes
+(19.4 to 26.9 s in these four runs), and the last two columns give a
+bench's time after, and its budget, as multiples of it, so that the table
+carries to another machine. No limit, sample count, corner or condition was
+changed, and no limit is ever eased for time. A change that would take a
+bench over its budget is cut first (coarser steps where the figure holds
+within 1 %, shorter windows where the figure is unchanged).
 
-| Bench | Analyses | Runs | Longest run | CPU | Budget |
-|---|---|---|---|---|---|
-| selftest | 960 ns transient, steps up to 250 ps, gate-level sequencer | 24 (4 corners, 20 samples) | 78 s | 27.0 min | 35 min |
-| cmp_offset | 7.2 us transient at 100 ps, comparator alone | 44 (4 corners, 40 samples) | 25 s | 17.6 min | 22 min |
-| model | block runs (AC, DC sweep, 41 ns transient, 50 ns PRBS9 through the channel), fit, model AC sweep, model and transistor PRBS7 eyes | 4 | 169 s | 10.7 min | 14 min |
-| cmp_threshold | 4.2 us transient, steps up to 250 ps, core, test gate and comparator | 4 | 97 s | 6.2 min | 8 min |
-| eye | channel AC, then 152 ns transient at 5 ps | 4 | 79 s | 4.9 min | 7 min |
-| offset | two operating points | 80 (40 samples at tt and at the least gain) | 2 s | 1.8 min | 3 min |
-| hd3 | AC point, then two 70 ns transients at 5 ps | 1 | 71 s | 1.2 min | 2 min |
-| step | 14 ns transient at 2 ps | 4 | 16 s | 1.1 min | 2 min |
-| flow | OpenROAD flow, Verilog to routed layout, slow and fast corners | 1 | 67 s | 1.1 min | 2 min |
-| ac | AC sweep, 1 MHz to 20 GHz | 44 (4 corners, 40 samples) | 1 s | 0.8 min | 1.5 min |
-| test_step | 650 ns transient at 100 ps | 4 | 11 s | 0.7 min | 1 min |
-| startup | 2 us transient at 1 ns | 4 | 6 s | 0.4 min | 1 min |
-| power, loadq, cmfb, headroom, loadq_tracking, noise, logic | operating points, AC sweeps, short transients, the Icarus benches | 21 | 8 s | 0.6 min | 2 min |
-| all rows of signoff/rx_gain.toml | | | | 74 min | 100 min |
-| faults of signoff/rx_gain.toml | each rebuilds and reruns its row: model_gain the model bench at 4 corners, low_gain_selftest one selftest at ff_cold | 5 | | 596 s wall | 15 min wall |
-| signoff/rx_core.toml | DRC, LVS, extraction, core_gain, the layout fault | 1 | | 12 s wall | 1 min wall |
+| Bench | Analyses, after | Runs, after | CPU before (s) | CPU after (s) | After, in step@tt | Budget, in step@tt |
+|---|---|---|---|---|---|---|
+| selftest | 880 ns transient, steps up to 500 ps, gate-level sequencer | 4 corners | 2410, 2879 (24 runs) | 357, 347 | 16.6 | 19 |
+| selftest_reads | 665 ns transient, steps up to 500 ps, the sequencer's outputs from kit inverters | 20 samples at ff, 1.62 V, 100 C | not present | 342, 368 | 17.7 | 20 |
+| cmp_offset | 2.88 us transient at 100 ps, comparator alone (7.2 us before) | 44 (4 corners, 40 samples) | 1448, 1404 | 582, 552 | 26.5 | 30 |
+| eye | transistors' PRBS7 eye (channel AC, 152 ns at 5 ps), then the fit and the model's eye | 4 corners, 16 ngspice runs | 392, 426 (transistors' eye alone) | 844, 761 | 36.5 | 40 |
+| model | block runs (AC, DC sweep, 41 ns transient, 55 ns PRBS9 at 5 ps), fit, model AC (and both eyes before) | 4 corners, 12 ngspice runs | 739, 871 | 196, 205 | 9.8 | 11 |
+| cmp_threshold | 1.72 us transient, steps up to 250 ps, core, test gate and comparator (4.2 us before) | 4 | 419, 602 | 243, 236 | 11.3 | 13 |
+| offset | two operating points | 80 (40 samples at tt and at the least gain) | 133, 131 | 118, 131 | 6.3 | 7 |
+| step, the reference | 14 ns transient at 2 ps | 4 | 89, 89 | 107, 78 | 3.7 | 4.5 |
+| hd3 | AC point, then two 70 ns transients at 20 ps (5 ps before) | 1 | 77, 105 | 30, 28 | 1.3 | 1.5 |
+| flow | OpenROAD flow, Verilog to routed layout, slow and fast corners | 1 | 61, 68 | 71, 72 | 3.5 | 4 |
+| ac | AC sweep, 1 MHz to 20 GHz | 44 (4 corners, 40 samples) | 57, 57 | 63, 54 | 2.6 | 3 |
+| test_step | 650 ns transient at 100 ps | 4 | 42, 44 | 51, 54 | 2.6 | 3 |
+| startup | 2 us transient at 1 ns | 4 | 31, 35 | 38, 30 | 1.4 | 2 |
+| power, cmfb, loadq, headroom, loadq_tracking, noise, logic | operating points, AC sweeps, short transients, the Icarus benches | 20 ngspice runs | 36, 35 | 40, 35 | 1.7 | 2 |
+| fault degeneration_model_gain | the model bench at 4 corners, one after another | 12 ngspice runs (20 before) | 701, 900 | 197, 198 | 9.5 | 11 |
+| fault low_gain_selftest | one selftest run at ff_cold | 1 | 98, 158 | 90, 84 | 4.0 | 5 |
+| faults cmfb_swapped_inputs, degeneration_gain, sequencer_ignores_negative | their rows' benches | 8 ngspice runs | 13, 19 | 15, 14 | 0.7 | 1 |
+| signoff/rx_core.toml | DRC, LVS, extraction, core_gain, the layout fault | 4 ngspice runs | 10, 10 | 14, 10 | 0.5 | 0.5 |
+| signoff and builds | | | 135, 146 | 147, 153 | 7.3 | 8 |
+| whole sign-off run | | | 6891, 7980 | 3546, 3410 | 163.6 | 185 |
 
-The rows took 563 s and the faults 596 s of wall time, and the whole of
-`.ci/run` (the venv, the netlists, the layout, the model, pytest and
-`signoff run` on both configurations with their faults) took 20 min 17 s,
-against 29 min 23 s at c72d000, where the low-gain fault ran the selftest
-bench at four corners one after another. The faults are now led by
-degeneration_model_gain, which reruns the model bench at the four corners.
-With every budget spent, CI would take near 30 min on 8 cores, inside its
-40-minute ceiling.
+The whole sign-off run took 6891 and 7980 s of CPU before (mean 7436 s)
+and 3546 and 3410 s after (mean 3478 s), so the mean after is 46.8 % of the
+mean before. Taken in pairs, the after runs lie at 42.7 to 51.4 % of the
+before runs: the first after run, at 51.4 % of the first before run, is
+the one pairing over half. Two runs of the same tree differed by 16 %
+before and 4 % after. The selftest, model, cmp_threshold, hd3 and low-gain
+runs of the second run before took 18 to 61 % longer than in the first,
+while cmp_offset and the light benches did not, so the machine's speed
+moved during these runs, and the multiples above carry about 20 %. The wall time of signoff/rx_gain.toml fell from 25 min 7 s and
+30 min 4 s to 10 min 31 s and 10 min 18 s (rows 770 and 866 s to 403 and
+386 s, faults 736 and 937 s to 228 and 231 s).
+
+The cut came from four changes: selftest_yield reads the self-test on
+selftest_reads without the logic (2410 s of selftest became 357 s of
+selftest and 342 s of selftest_reads), cmp_offset and cmp_threshold ramp
+over their windows, the model_gain fault reruns only the fit (701 s to
+197 s), and the eye bench runs the transistors' eye once for the eye row
+and the model's eye error. At about 150 step@tt for one whole run, a 2-core
+machine as fast as this one would take near 30 min for the sign-off runs.
+The machine that ran CI at 36bb158 took 45 s for the step at tt alone and
+87 s with seven other runs, so with 2 cores of that kind the sign-off runs
+would take between about 55 and 110 min, and with pytest and the builds the
+slow end comes near CI's 120 minutes.
+
+CI_TIME_PARAGRAPH
 
 ## 5. Layout of the repository
 
@@ -371,7 +405,7 @@ With every budget spent, CI would take near 30 min on 8 cores, inside its
 | flow/ | Yosys mapping, the gate-level SPICE writer, the OpenROAD configuration and flow script |
 | tb/ | ngspice benches and their shared pieces, the Icarus benches of the sequencer |
 | measure/ | Python measurement code run after the benches |
-| model/ | Verilog-A model, its fit, the model bench and the model's records |
+| model/ | Verilog-A model, its fit, the model and eye benches and the model's records |
 | signoff/ | configurations, locked limits copies, pending list |
 | tests/ | pytest cases, tests/cases, tests/faults |
 | doc/ | datasheet and its plots with their generator, design review table, design failure notes, records |
