@@ -32,7 +32,9 @@ Rsrc_n   src   inn  50
 * sign turning every 8 cycles and threshold high for the last 16, and
 * clk_cmp rising 0.3 ns after each of the next 32 edges. The selftest bench
 * with that sequencer starts the test at 130 ns, after its reset and the
-* start synchroniser, from the same operating point.
+* start synchroniser, from the same operating point. Each pin is driven by
+* an inv_1, the drive of the sequencer's own output cells (dfrtp_1 for
+* test_en, step_pol and threshold, dlclkp_1 for clk_cmp).
 .param t0 = 30n
 Vtest_b  test_b  0  pwl(0 {vdd}  {t0 + 0.45n} {vdd}  {t0 + 0.55n} 0
 +                       {t0 + 640.45n} 0  {t0 + 640.55n} {vdd})

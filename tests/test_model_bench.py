@@ -213,11 +213,16 @@ def set_signoff_env(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")
 
 
-def test_main_prints_the_fit_figures(tmp_path, monkeypatch, capsys):
-    fake_bench(monkeypatch, tmp_path, (0.8, 0.2), (0.75, 0.25))
+def main_output(monkeypatch, tmp_path, capsys, name, model_taps, stage_taps):
+    """What main prints for one bench on faked runs, after it exits 0."""
+    fake_bench(monkeypatch, tmp_path, model_taps, stage_taps)
     set_signoff_env(monkeypatch, tmp_path)
-    assert bench.main(["fit"]) == 0
-    out = capsys.readouterr().out
+    assert bench.main([name]) == 0
+    return capsys.readouterr().out
+
+
+def test_main_prints_the_fit_figures(tmp_path, monkeypatch, capsys):
+    out = main_output(monkeypatch, tmp_path, capsys, "fit", (0.8, 0.2), (0.75, 0.25))
     assert "bw_err_pct = " in out and "gain_db = " in out
     assert "eye_err_pts" not in out
 
@@ -239,10 +244,7 @@ def test_main_needs_signoff(tmp_path, monkeypatch, capsys):
 def test_eye_bench_keeps_the_transistors_eye_without_the_model_eye(tmp_path, monkeypatch,
                                                                    capsys):
     # A model eye with no swing gives no model figure, and the eye row keeps its own
-    fake_bench(monkeypatch, tmp_path, (0.01, 0.0), (0.8, 0.2))
-    set_signoff_env(monkeypatch, tmp_path)
-    assert bench.main(["eye"]) == 0
-    out = capsys.readouterr().out
+    out = main_output(monkeypatch, tmp_path, capsys, "eye", (0.01, 0.0), (0.8, 0.2))
     assert "eye_pct = " in out and "errors = 0" in out
     assert "model_eye_pct = " not in out
     for name in bench.MODEL_EYE_FIGURES:
