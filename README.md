@@ -392,14 +392,15 @@ The machine that ran CI at 36bb158 took 45 s for the step at tt alone and
 would take between about 55 and 110 min, and with pytest and the builds the
 slow end comes near CI's 120 minutes.
 
-The whole of `.ci/run` on a clean clone of main at 4a26c87, whose tree
+The whole of `.ci/run` on a clean clone of main at 6228586, whose tree
 differs from this one in this paragraph only, beside a copy of shared/ and
-with an empty HOME on the same machine on 2026-12-24, took 12 min 20 s of
-wall time and 3661 s of CPU (the venv, the netlists, the layout, the model,
+with an empty HOME on the same machine on 2026-12-24, took 11 min 25 s of
+wall time and 3473 s of CPU (the venv, the netlists, the layout, the model,
 pytest and `signoff run` on both configurations with their faults), and
-ended with both configurations at SIGNOFF PASS. Its reference run, the step
-bench at tt, took 24.4 s, so the CI run came to 150 step@tt. At 36bb158
-CI on a clean clone took 50 min 27 s on the machine that ran it then, and
+ended with both configurations at SIGNOFF PASS, with every figure of the
+sign-off run of 5f9ba51. Its reference run, the step bench at tt, took
+20.7 s, so the CI run came to 168 step@tt. At 36bb158 CI on a clean clone
+took 50 min 27 s on the machine that ran it then, and
 40 min 50 s on another 8-core machine earlier that day.
 
 ## 5. Layout of the repository
