@@ -24,7 +24,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from measure import common, eye, loopgain, prbs
+from measure import common, eye, loadq, loopgain, prbs
 from measure.common import InputError, NoValue
 from model.bench import STAGE_EYE
 
@@ -33,7 +33,6 @@ VALUES_FILE   = Path("spec") / "values.csv"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 AC_FILE       = "ac_response.txt"
-LOADQ_FILE    = "loadq_tracking.txt"
 LOADQ_CORNERS = ["tt", "ss_cold"]
 EYE_ROW       = "eye"
 EYE_AGREEMENT = 0.01
@@ -134,14 +133,6 @@ def eye_levels(traces, bits):
     return float(centre[bits == 1].min()), float(centre[bits == 0].max())
 
 
-def q_spread(*sides):
-    """Greatest over least Q of all sides, or None once Q is not positive."""
-    values = np.concatenate([np.asarray(side, dtype=float) for side in sides])
-    if not values.min() > 0:
-        return None
-    return float(values.max() / values.min())
-
-
 def loop_response(table):
     """Loop gain magnitude in dB and unwrapped phase in degrees."""
     gain = loopgain.loop_gain(table)
@@ -228,30 +219,32 @@ def plot_eye(runs, out):
 
 
 def plot_load_q(runs, out):
-    columns = ["output_mv", "q_outp", "q_outn", "output_plain_mv", "q_plain_outp",
-               "q_plain_outn"]
     figure, axes = new_figure(len(LOADQ_CORNERS))
     sources = []
     for axis, corner in zip(axes, LOADQ_CORNERS):
-        folder, path = runs.find("loadq_tracking", corner, LOADQ_FILE)
-        table = common.read_table(path, "input_mv", columns)
+        folder, path = runs.find("loadq_tracking", corner, loadq.LOAD_FILE)
         sources.append(folder)
-        for label, output, sides, colour in [
-                ("with tracking", "output_mv", ("q_outp", "q_outn"), "tab:blue"),
-                ("without tracking", "output_plain_mv", ("q_plain_outp", "q_plain_outn"),
-                 "tab:orange")]:
-            spread = q_spread(*(table.column(side) for side in sides))
+        for label, name, colour in [("with tracking", loadq.LOAD_FILE, "tab:blue"),
+                                    ("without tracking", loadq.PLAIN_FILE, "tab:orange")]:
+            sweep = loadq.read_sweep(path.parent / name)
+            try:
+                quality = sweep.quality()
+            except NoValue as reason:
+                raise PlotError(f"{sweep.path}: no Q ({reason})") from None
+            spread = loadq.spread(quality)
             note = "Q not positive" if spread is None else f"spread {spread:.2f}"
-            for side, style, extra in zip(sides, ("-", "--"), (f" ({note})", "")):
-                axis.plot(table.column(output), table.column(side), style, marker="o",
-                          markersize=2.5, color=colour,
-                          label=f"{label}, {side.rsplit('_', 1)[-1]}{extra}")
+            for side, output, style, extra in [(1.0, "outp", "-", f" ({note})"),
+                                               (-1.0, "outn", "--", "")]:
+                rows = sweep.on_side(side)
+                axis.plot(sweep.output_mv[rows], quality[rows], style, marker="o",
+                          markersize=2.5, color=colour, label=f"{label}, {output}{extra}")
         axis.set_ylabel(f"Q, {corner}")
         axis.grid(True, linewidth=0.3)
         axis.legend(loc="best", fontsize=FONT_SIZE - 2)
     axes[-1].set_xlabel("Differential output (mV)")
-    finish(figure, f"Load Q at 900 MHz across the swing at {' and '.join(LOADQ_CORNERS)}, "
-                   "schematic leaves", sources, out / "load_q.png")
+    finish(figure, f"Load inductor Q at 900 MHz across the swing at "
+                   f"{' and '.join(LOADQ_CORNERS)}, schematic leaves", sources,
+           out / "load_q.png")
 
 
 def plot_cmfb(runs, out):

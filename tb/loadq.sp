@@ -29,14 +29,17 @@ let vcm_level = @vref[dc]
 set vcm_level = "$&vcm_level"
 save v(outp) v(outn) v(xcore.xloadp.ai) v(xcore.xloadn.ai)
 
+* One row per AC run into loadq.txt, with both ends of R_D, since
+* measure/loadq.py takes Q from v(ai) over the current that R_D carries into
+* ai. The first write starts the file with its header, the rest append.
+set wr_singlescale
+set wr_vecnames
+unset appendwrite
+
 * Nine input steps of 25 mV span -100 to +100 mV differential. The ends are
 * the DC holds of the eye bench, the largest DC input of any bench and twice
 * the self-test step, and they move each side current by about 210 uA from
-* its 450 uA at tt. The extremes are kept in variables, since each analysis
-* opens a new plot.
-set q_min = 1e9
-set q_max = -1e9
-set cm_failed = 0
+* its 450 uA at tt.
 foreach input_mv -100 -75 -50 -25 0 25 50 75 100
   let half_volts = $input_mv * 1e-3 / 2
   let volts_p = $vcm_level + half_volts
@@ -45,50 +48,37 @@ foreach input_mv -100 -75 -50 -25 0 25 50 75 100
   alter vsrcn dc = $&volts_n
   op
   let output_mv = (v(outp) - v(outn)) * 1e3
-  set output_mv = "$&output_mv"
-
-  * A point that gmin stepping left on a second solution shows as an output
-  * common mode away from vcm_ref, and its Q would be wrong
   let cm_error_mv = ((v(outp) + v(outn)) / 2 - $vcm_level) * 1e3
+  set output_mv = "$&output_mv"
   set cm_error_mv = "$&cm_error_mv"
-  if abs(cm_error_mv) gt 20
-    set cm_failed = 1
-  end
+  echo "step $input_mv mV in: $output_mv mV out, common mode $cm_error_mv mV off vcm_ref"
 
-  * Test current into outp, then into outn
-  alter @itestp[acmag] = 1
-  alter @itestn[acmag] = 0
-  ac lin 1 900e6 900e6
-  let quality_p = imag(v(xcore.xloadp.ai)) / real(v(xcore.xloadp.ai))
-  set quality_p = "$&quality_p"
-  alter @itestp[acmag] = 0
-  alter @itestn[acmag] = 1
-  ac lin 1 900e6 900e6
-  let quality_n = imag(v(xcore.xloadn.ai)) / real(v(xcore.xloadn.ai))
-  set quality_n = "$&quality_n"
-  echo "step $input_mv mV in: $output_mv mV out, common mode $cm_error_mv mV off vcm_ref, Q $quality_p (outp), $quality_n (outn)"
-
-  foreach quality $quality_p $quality_n
-    if $quality lt $q_min
-      set q_min = $quality
+  * Test current into outp, then into outn, each read at its own load
+  foreach side 1 -1
+    if $side gt 0
+      alter @itestp[acmag] = 1
+      alter @itestn[acmag] = 0
+      ac lin 1 900e6 900e6
+      let out = v(outp)
+      let ai = v(xcore.xloadp.ai)
+    else
+      alter @itestp[acmag] = 0
+      alter @itestn[acmag] = 1
+      ac lin 1 900e6 900e6
+      let out = v(outn)
+      let ai = v(xcore.xloadn.ai)
     end
-    if $quality gt $q_max
-      set q_max = $quality
-    end
-  end
-end
-if $cm_failed
-  echo "note: no Q printed, the output common mode lies more than 20 mV off vcm_ref on the swing"
-else
-  echo "q_min = $q_min"
-  echo "q_max = $q_max"
-
-  * A spread means nothing once Q is negative anywhere on the swing
-  if $q_min gt 0
-    let q_spread = $q_max / $q_min
-    echo "q_spread = $&q_spread"
-  else
-    echo "note: q_spread not printed, the load is active (Q $q_min)"
+    let input_mv = $input_mv
+    let side = $side
+    let output_mv = $output_mv
+    let cm_error_mv = $cm_error_mv
+    let re_out = real(out)
+    let im_out = imag(out)
+    let re_ai = real(ai)
+    let im_ai = imag(ai)
+    wrdata loadq.txt input_mv side output_mv cm_error_mv re_out im_out re_ai im_ai
+    set appendwrite
+    unset wr_vecnames
   end
 end
 .endc

@@ -92,15 +92,17 @@ set vcm_level = "$&vcm_level"
 save v(outp_tracking) v(outn_tracking) v(outp_plain) v(outn_plain)
 save v(xcore_tracking.xloadp.ai) v(xcore_tracking.xloadn.ai)
 save v(xcore_plain.xloadp.ai) v(xcore_plain.xloadn.ai)
+echo "note: figures from the schematic leaves"
 
-echo "input_mv output_mv q_outp q_outn output_plain_mv q_plain_outp q_plain_outn" > loadq_tracking.txt
+* One row per AC run with both ends of R_D, into loadq.txt with the tracking
+* branch and loadq_plain.txt without it, for measure/loadq.py. The first
+* writes start the files with their headers, the rest append.
+set wr_singlescale
+set wr_vecnames
+unset appendwrite
 
 * The two cores share only ideal supplies, which are AC ground, so one AC
 * run takes the Q of both. The nine input steps are those of loadq.
-set q_min = 1e9
-set q_max = -1e9
-set q_min_plain = 1e9
-set q_max_plain = -1e9
 foreach input_mv -100 -75 -50 -25 0 25 50 75 100
   let half_volts = $input_mv * 1e-3 / 2
   let volts_p = $vcm_level + half_volts
@@ -111,79 +113,59 @@ foreach input_mv -100 -75 -50 -25 0 25 50 75 100
   alter vsrcn_plain dc = $&volts_n
   op
   let output_mv = (v(outp_tracking) - v(outn_tracking)) * 1e3
+  let cm_error_mv = ((v(outp_tracking) + v(outn_tracking)) / 2 - $vcm_level) * 1e3
   let output_plain_mv = (v(outp_plain) - v(outn_plain)) * 1e3
+  let cm_error_plain_mv = ((v(outp_plain) + v(outn_plain)) / 2 - $vcm_level) * 1e3
   set output_mv = "$&output_mv"
+  set cm_error_mv = "$&cm_error_mv"
   set output_plain_mv = "$&output_plain_mv"
+  set cm_error_plain_mv = "$&cm_error_plain_mv"
+  echo "step $input_mv mV in: with tracking $output_mv mV out, common mode $cm_error_mv mV off vcm_ref"
+  echo "  without tracking $output_plain_mv mV out, common mode $cm_error_plain_mv mV off vcm_ref"
 
-  * Test current into outp, then into outn
-  alter @itestp_tracking[acmag] = 1
-  alter @itestn_tracking[acmag] = 0
-  alter @itestp_plain[acmag] = 1
-  alter @itestn_plain[acmag] = 0
-  ac lin 1 900e6 900e6
-  let quality_p = imag(v(xcore_tracking.xloadp.ai)) / real(v(xcore_tracking.xloadp.ai))
-  let quality_plain_p = imag(v(xcore_plain.xloadp.ai)) / real(v(xcore_plain.xloadp.ai))
-  set quality_p = "$&quality_p"
-  set quality_plain_p = "$&quality_plain_p"
-  alter @itestp_tracking[acmag] = 0
-  alter @itestn_tracking[acmag] = 1
-  alter @itestp_plain[acmag] = 0
-  alter @itestn_plain[acmag] = 1
-  ac lin 1 900e6 900e6
-  let quality_n = imag(v(xcore_tracking.xloadn.ai)) / real(v(xcore_tracking.xloadn.ai))
-  let quality_plain_n = imag(v(xcore_plain.xloadn.ai)) / real(v(xcore_plain.xloadn.ai))
-  set quality_n = "$&quality_n"
-  set quality_plain_n = "$&quality_plain_n"
-
-  echo "step $input_mv mV in: with tracking $output_mv mV out, Q $quality_p (outp), $quality_n (outn)"
-  echo "  without tracking $output_plain_mv mV out, Q $quality_plain_p (outp), $quality_plain_n (outn)"
-  echo "$input_mv $output_mv $quality_p $quality_n $output_plain_mv $quality_plain_p $quality_plain_n" >> loadq_tracking.txt
-
-  foreach quality $quality_p $quality_n
-    if $quality lt $q_min
-      set q_min = $quality
+  * Test current into outp, then into outn, each read at its own load
+  foreach side 1 -1
+    if $side gt 0
+      alter @itestp_tracking[acmag] = 1
+      alter @itestn_tracking[acmag] = 0
+      alter @itestp_plain[acmag] = 1
+      alter @itestn_plain[acmag] = 0
+      ac lin 1 900e6 900e6
+      let out = v(outp_tracking)
+      let ai = v(xcore_tracking.xloadp.ai)
+      let out_plain = v(outp_plain)
+      let ai_plain = v(xcore_plain.xloadp.ai)
+    else
+      alter @itestp_tracking[acmag] = 0
+      alter @itestn_tracking[acmag] = 1
+      alter @itestp_plain[acmag] = 0
+      alter @itestn_plain[acmag] = 1
+      ac lin 1 900e6 900e6
+      let out = v(outn_tracking)
+      let ai = v(xcore_tracking.xloadn.ai)
+      let out_plain = v(outn_plain)
+      let ai_plain = v(xcore_plain.xloadn.ai)
     end
-    if $quality gt $q_max
-      set q_max = $quality
-    end
+    let input_mv = $input_mv
+    let side = $side
+    let output_mv = $output_mv
+    let cm_error_mv = $cm_error_mv
+    let re_out = real(out)
+    let im_out = imag(out)
+    let re_ai = real(ai)
+    let im_ai = imag(ai)
+    wrdata loadq.txt input_mv side output_mv cm_error_mv re_out im_out re_ai im_ai
+
+    let output_mv = $output_plain_mv
+    let cm_error_mv = $cm_error_plain_mv
+    let re_out = real(out_plain)
+    let im_out = imag(out_plain)
+    let re_ai = real(ai_plain)
+    let im_ai = imag(ai_plain)
+    wrdata loadq_plain.txt input_mv side output_mv cm_error_mv re_out im_out re_ai im_ai
+    set appendwrite
+    unset wr_vecnames
   end
-  foreach quality $quality_plain_p $quality_plain_n
-    if $quality lt $q_min_plain
-      set q_min_plain = $quality
-    end
-    if $quality gt $q_max_plain
-      set q_max_plain = $quality
-    end
-  end
-end
-
-echo "note: figures from the schematic leaves"
-echo "q_min = $q_min"
-echo "q_max = $q_max"
-echo "q_min_no_tracking = $q_min_plain"
-echo "q_max_no_tracking = $q_max_plain"
-
-* A spread means nothing once Q is negative anywhere on the swing, which
-* shows either an active load or a node that is no longer inductive
-if $q_min gt 0
-  let q_spread = $q_max / $q_min
-  echo "q_spread = $&q_spread"
-else
-  echo "note: q_spread not printed, Q falls to $q_min on the swing"
-end
-if $q_min_plain gt 0
-  let q_spread_no_tracking = $q_max_plain / $q_min_plain
-  echo "q_spread_no_tracking = $&q_spread_no_tracking"
-else
-  echo "note: q_spread_no_tracking not printed, Q falls to $q_min_plain on the swing"
-end
-
-* What the branch buys: the spread without it over the spread with it
-if ($q_min gt 0) & ($q_min_plain gt 0)
-  let spread_ratio = q_spread_no_tracking / q_spread
-  echo "spread_ratio = $&spread_ratio"
-else
-  echo "note: spread_ratio not printed, a spread is missing"
 end
 .endc
 .end

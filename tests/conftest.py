@@ -16,6 +16,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from measure import loadq  # noqa: E402
+
 
 # --------------------------------------------------------------------------
 # wrdata tables
@@ -28,6 +30,23 @@ def write_table(path, columns):
     header = "".join(f" {name:<15}" for name in names)
     np.savetxt(path, data, fmt="%15.8e", delimiter=" ", header=header, comments="")
     return Path(path)
+
+
+def load_sweep(q_outp, q_outn, cm_error_mv=None):
+    """Columns of a loadq sweep whose inductor has the given Q on each side.
+
+    The phasors are those of a test current into R_D = 671 ohm and an
+    inductor of 35 ohm loss, with a share of 0.9 at -0.3 rad reaching R_D.
+    """
+    steps = np.tile(loadq.STEPS_MV, len(loadq.SIDES))
+    sides = np.repeat(loadq.SIDES, len(loadq.STEPS_MV))
+    current = 0.9 * np.exp(-0.3j)
+    ai = current * 35 * (1 + 1j * np.concatenate([q_outp, q_outn]))
+    out = ai + current * 671
+    cm = np.zeros(steps.size) if cm_error_mv is None else np.asarray(cm_error_mv, float)
+    return {"frequency": np.full(steps.size, loadq.FREQUENCY), "input_mv": steps,
+            "side": sides, "output_mv": 2.9 * steps, "cm_error_mv": cm,
+            "re_out": out.real, "im_out": out.imag, "re_ai": ai.real, "im_ai": ai.imag}
 
 
 GARBLES = {

@@ -9,8 +9,8 @@ import struct
 import numpy as np
 import pytest
 
-from conftest import ROOT, write_table
-from measure import eye, loopgain, prbs
+from conftest import ROOT, load_sweep, write_table
+from measure import eye, loadq, loopgain, prbs
 from measure.common import NoValue
 
 SPEC = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
@@ -89,12 +89,11 @@ def write_run(run, worst="ss_hot"):
     stage_eye = bench_folder(run, "eye", worst) / "eye_transistors"
     stage_eye.mkdir()
     write_table(stage_eye / eye.TRAN_FILE, {"time": time, "vout": vout})
-    steps = np.arange(-100, 101, 25.0)
     for corner in plots.LOADQ_CORNERS:
-        write_table(bench_folder(run, "loadq_tracking", corner) / plots.LOADQ_FILE,
-                    {"input_mv": steps, "output_mv": 2.9 * steps, "q_outp": 2.2 + steps / 600,
-                     "q_outn": 2.2 - steps / 600, "output_plain_mv": 2.9 * steps,
-                     "q_plain_outp": 1.3 + steps / 900, "q_plain_outn": 1.3 - steps / 900})
+        folder = bench_folder(run, "loadq_tracking", corner)
+        steps = np.array(loadq.STEPS_MV)
+        write_table(folder / loadq.LOAD_FILE, load_sweep(3.8 + steps / 600, 3.8 - steps / 600))
+        write_table(folder / loadq.PLAIN_FILE, load_sweep(2.9 + steps / 900, 2.9 - steps / 900))
     return run
 
 
@@ -142,7 +141,7 @@ def test_garbled_values_fail(tmp_path, text, message):
 
 
 # --------------------------------------------------------------------------
-# Eye fold, load Q spread and loop gain
+# Eye fold and loop gain
 # --------------------------------------------------------------------------
 
 def test_fold_two_tap_eye():
@@ -166,17 +165,6 @@ def test_fold_inverted_output_has_no_eye():
     time, vout = two_tap()
     with pytest.raises(NoValue):
         plots.fold_eye(time, -vout)
-
-
-def test_q_spread_either_order():
-    assert plots.q_spread([2.0, 3.0], [1.5, 2.5]) == pytest.approx(2.0)
-    assert plots.q_spread([1.5, 2.5], [3.0, 2.0]) == pytest.approx(2.0)
-    assert plots.q_spread([3.0, 1.5], [2.0, 2.5]) == pytest.approx(2.0)
-
-
-@pytest.mark.parametrize("low", [0.0, -0.2])
-def test_q_spread_without_positive_q(low):
-    assert plots.q_spread([2.0, low], [1.5, 2.5]) is None
 
 
 @pytest.mark.parametrize("sign, low_phase", [(1.0, 0.0), (-1.0, 180.0)])
@@ -231,6 +219,14 @@ def test_missing_waveform_fails(tmp_path, capsys):
     (run / "spec" / "cmfb" / "ff_cold" / loopgain.LOOP_FILE).unlink()
     err = failed_command(tmp_path, capsys, run)
     assert err.startswith("plots.py: error: spec/cmfb/ff_cold/loop.txt is in none of")
+
+
+def test_missing_plain_sweep_fails(tmp_path, capsys):
+    run = write_run(tmp_path / "run")
+    (run / "spec" / "loadq_tracking" / "ss_cold" / loadq.PLAIN_FILE).unlink()
+    err = failed_command(tmp_path, capsys, run)
+    assert err.startswith("plots.py: error: ")
+    assert "loadq_plain.txt: file missing" in err
 
 
 def test_missing_run_folder_fails(tmp_path, capsys):
