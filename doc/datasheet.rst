@@ -88,7 +88,7 @@ Process                         SKY130 tt, ss and ff, resistors and capacitors t
 vcm_ref                         vdd - V_CM, V_CM = 0.72 V +/- 20 mV, 0 V until vdd exceeds V_CM
 Input common mode               vcm_ref - 50 mV to vcm_ref + 50 mV
 iref                            50 uA
-Source                          50 ohm differential, 50 ps edges
+Source                          50 ohm differential, 50 ps edges, for the eye a PRBS7 at 2 Gb/s of 200 mVpp differential
 Channel                         lumped, 6 dB loss at 1 GHz
 Load on outp and outn           the input path of a second rx_gain and the idle comparator
 clk                             50 MHz, levels 0 and vdd, during the self-test only
@@ -137,13 +137,18 @@ test path, bias and comparator from their schematics. The worst value is the
 least favourable over the four corners. Note 1: selftest_yield and
 cmp_offset_sigma are judged at fast transistors, 1.62 V, 100 C and low
 resistors, the condition of least gain, run on the ff_cold corner.
+Note 2: the eye is taken with a PRBS7 at 2 Gb/s of 200 mVpp differential
+at the source. A smaller input gives a smaller eye as a share of the DC
+swing. At 50 mVpp the eye falls under 40 % at slow transistors with high
+resistors and capacitors, 1.98 V and 100 C, with vcm_ref and the input
+common mode at the top of their ranges, so the row fails there.
 
 ========================= ================ ============ ============================ ======================== ======
 Row                       Limit            tt           Worst (corner)               Source                   Status
 ========================= ================ ============ ============================ ======================== ======
 gain                      at least 6 dB    9.40 dB      8.49 dB (ff_cold)            extracted core           met
 bandwidth                 at least 900 MHz 1809 MHz     1450 MHz (ss_cold)           extracted core           met
-eye                       at least 40 %    50.0 %       46.2 % (ss_hot)              extracted core           met
+eye (note 2)              at least 40 %    50.0 %       46.2 % (ss_hot)              extracted core           met
 function_tt               0 bit errors     0            tt only                      extracted core           met
 function                  0 bit errors     0            0 (every corner)             extracted core           met
 cmfb_pm                   at least 50 deg  80.6 deg     78.4 deg (ff_cold)           extracted core           met

@@ -49,7 +49,7 @@ last run of section 4), which ended SIGNOFF PASS.
 |---|---|---|---|---|---|
 | gain | at least 6 dB | 9.34 dB | 9.40 dB | 8.49 dB (ff_cold) | met |
 | bandwidth | at least 900 MHz | 2325 MHz | 1809 MHz | 1450 MHz (ss_cold) | met |
-| eye | at least 40 % of the DC swing | 53.5 % | 50.0 % | 46.2 % (ss_hot) | met |
+| eye | at least 40 % of the DC swing, 200 mVpp PRBS7 in | 53.5 % | 50.0 % | 46.2 % (ss_hot) | met |
 | function_tt | 0 bit errors, tt only | 0 | 0 | not run there | met |
 | function | 0 bit errors | 0 | 0 | 0 at every corner | met |
 | cmfb_pm | at least 50 deg | 82.7 deg | 80.6 deg | 78.4 deg (ff_cold) | met |
@@ -68,6 +68,12 @@ last run of section 4), which ended SIGNOFF PASS.
 | hd3 (stretch) | at most -35 dBc, tt only | not run | -53.9 dBc | not run there | met |
 | load_q_min (reported) | none | 2.31 | 1.71 | 1.44 (ss_hot) | reported |
 | load_q_max (reported) | none | 2.42 | 1.92 | 1.72 (ss_hot) to 1.93 (ff_cold) | reported |
+
+The eye row is taken with a PRBS7 at 2 Gb/s of 200 mVpp differential at
+the source. A smaller input gives a smaller eye as a share of the DC swing.
+At 50 mVpp the eye falls under 40 % at slow transistors with high resistors
+and capacitors, 1.98 V and 100 C, with vcm_ref and the input common mode at
+the top of their ranges, so the row fails there.
 
 The extracted figures are at tt (1.8 V, 27 C) and at the worst of ss_cold,
 ss_hot and ff_cold, with the mismatch rows from the run's fixed-seed
