@@ -130,7 +130,7 @@ ff_cold   ff      1.98 V 0 C   low
 
 The rows of the specification and of the project are given in the following
 table. Every value comes from the sign-off run on a clean clone of main at
-5f9ba51 (2026-12-24, its spec/values.csv, README section 4), with core_gain
+1cf67a0 (2026-12-25, its spec/values.csv, README section 2), with core_gain
 from ``signoff run signoff/rx_core.toml`` in the same run. "Extracted core"
 means that the benches simulated the Magic extraction of rx_core, with the
 test path, bias and comparator from their schematics. The worst value is the
@@ -169,9 +169,9 @@ offset_sigma (stretch)    at most 4 mV     2.91 mV      tt only, 40 samples     
 hd3 (stretch)             at most -35 dBc  -53.9 dBc    tt only                      extracted core           met
 load_headroom             at least 0 mV    156.5 mV     68.5 mV (ss_cold)            schematic leaves         met
 load_headroom_ff_hot      at least 0 mV    ff_cold only 131.7 mV (ff, 1.98 V, 100 C) schematic leaves         met
-load_q_least              at least 1       1.71         1.44 (ss_hot)                extracted core           met
-load_q_spread             at most 2        1.13         1.21 (ss_cold)               extracted core           met
-load_q_spread_ff_hot      at most 2        ff_cold only 1.17 (ff, 1.98 V, 100 C)     extracted core           met
+load_q_least              at least 1       3.26         2.97 (ff_cold)               extracted core           met
+load_q_spread             at most 2        1.17         1.29 (ss_cold)               extracted core           met
+load_q_spread_ff_hot      at most 2        ff_cold only 1.22 (ff, 1.98 V, 100 C)     extracted core           met
 load_m2_headroom_ff_hot   at least 0 mV    ff_cold only 131.7 mV (ff, 1.98 V, 100 C) schematic leaves         met
 test_step_pos             45 to 55 mV      49.93 mV     49.89 mV (ff_cold)           extracted core           met
 test_step_neg             -55 to -45 mV    -49.94 mV    -49.89 mV (ff_cold)          extracted core           met
@@ -234,21 +234,26 @@ table, from the same run.
 Row                            tt       Other corners                                               Source
 ============================== ======== =========================================================== ================
 input_noise, 200 kHz to 2 GHz  192.7 uV tt only                                                     extracted core
-load_q_min                     1.71     1.51 (ss_cold), 1.44 (ss_hot), 1.74 (ff_cold)               extracted core
-load_q_max                     1.92     1.83 (ss_cold), 1.72 (ss_hot), 1.93 (ff_cold)               extracted core
-load_q_spread_with_tracking    1.05     1.09 (ss_cold), 1.07 (ss_hot), 1.05 (ff_cold)               schematic leaves
-load_q_spread_without_tracking 1.06     1.08 (ss_cold), 1.07 (ss_hot), 1.06 (ff_cold)               schematic leaves
-load_q_tracking_gain           1.01     0.99 (ss_cold), 1.00 (ss_hot), 1.01 (ff_cold)               schematic leaves
+load_q_min                     3.26     3.17 (ss_cold), 3.24 (ss_hot), 2.97 (ff_cold)               extracted core
+load_q_max                     3.83     4.10 (ss_cold), 4.07 (ss_hot), 3.38 (ff_cold)               extracted core
+load_q_spread_with_tracking    1.11     1.16 (ss_cold), 1.14 (ss_hot), 1.10 (ff_cold)               schematic leaves
+load_q_spread_without_tracking 1.12     1.13 (ss_cold), 1.12 (ss_hot), 1.11 (ff_cold)               schematic leaves
+load_q_tracking_gain           1.01     0.98 (ss_cold), 0.98 (ss_hot), 1.01 (ff_cold)               schematic leaves
 ============================== ======== =========================================================== ================
 
+The load's Q is that of the inductor's own impedance at ai, v(ai) over the
+current that R_D carries into ai, at 900 MHz with an AC test current into
+each output in turn, over nine input steps from -100 to +100 mV
+differential with the common-mode loop closed.
+
 The tracking branch buys less than its aim. The ratio of the Q spread
-without it to the spread with it is 0.99 to 1.01 against an aim of 1.2, so
-the branch does not flatten Q over the swing in this revision: the loads'
-spread is 1.06 to 1.08 without it. Its tracking gain is set near 0.2, where
-it raises Q (1.6 to 1.9 without it, 2.0 to 2.2 with it, schematic leaves)
-and keeps the
-settling at ss_cold, and a larger gain made Q peak or spread at ss_hot
-(doc/records/load_third_b.rst, sections 3 and 4).
+without it to the spread with it is 0.98 to 1.01 against an aim of 1.2, so
+the branch does not flatten Q over the swing in this revision. The loads'
+spread is 1.11 to 1.13 without it and 1.10 to 1.16 with it. Its tracking
+gain is set near 0.2, where it raises Q (2.68 to 3.43 without it, 3.22 to
+4.93 with it, schematic leaves) and keeps the settling at ss_cold, and a
+larger gain made Q peak or spread at ss_hot (doc/records/load_third_b.rst,
+sections 3 and 4).
 
 Input-referred noise is taken from ``.noise`` with the source resistors
 noiseless, so it is the stage's own noise. The poly resistors give 18.3 % of
@@ -275,10 +280,11 @@ the sign-off run of section 4.
 
 .. figure:: load_q.png
 
-   Load Q at 900 MHz across the output swing, with and without the tracking
-   branch, at tt and ss_cold (schematic leaves, bench-only copy of rx_load
-   without the branch). Both are flat within 1.09. The branch raises Q from
-   near 1.7 to near 2.0 and does not flatten it further.
+   Load inductor Q at 900 MHz across the output swing, with and without the
+   tracking branch, at tt and ss_cold (schematic leaves, bench-only copy of
+   rx_load without the branch). Both are flat within 1.17. The branch raises
+   Q from 2.85 to 3.43 without it to 3.74 to 4.68 with it at these corners,
+   and does not flatten it further.
 
 .. figure:: cmfb_loop.png
 

@@ -504,8 +504,8 @@ unless the row says otherwise.
        injector mirror's gate brought the self-resonance towards 900 MHz.
      - A standard-Vt M1 and MC at 0.18 um, with less gate capacitance, and
        g1 and ai kept short in the layout.
-     - load_q_least and load_q_spread at every corner: Q 1.44 to 1.83,
-       spread 1.21 or less. The self-resonance is 2.75 GHz at ss_cold
+     - load_q_least and load_q_spread at every corner: Q 2.97 to 4.10,
+       spread 1.29 or less (sign-off run at 1cf67a0). The self-resonance is 2.75 GHz at ss_cold
        (schematic with the extracted wiring added).
    * - R-14
      - design
@@ -514,7 +514,7 @@ unless the row says otherwise.
      - loadq_tracking prints the ratio of the spread without the branch to
        the spread with it. The aim of 1.2 is not met and the datasheet says
        so: with the tracking gain near 0.2 the branch mainly raises Q.
-     - load_q_tracking_gain, 0.99 to 1.01 at the four corners (schematic)
+     - load_q_tracking_gain, 0.98 to 1.01 at the four corners (schematic)
    * - R-15
      - margin
      - The least margins were M1 +9 mV at ss_hot, M1 +19 and MC +13 mV at
@@ -532,6 +532,12 @@ unless the row says otherwise.
        no Q where it exceeds 20 mV.
      - loadq at every corner, errors of 10 mV or less; startup at every
        corner, 7.7 mV or less
+   * - R-22
+     - measurement
+     - Q read as v(ai) over the test current carried the output capacitance's
+       share, 2.31 against 3.73 at tt (schematic leaves).
+     - Q of v(ai) over R_D's current.
+     - tests/cases/loadq_known.sp; loadq at every corner
 
 8. Review of the supply-referred common mode plan
 =================================================

@@ -487,6 +487,23 @@ transistors' eye, so both eyes at 5 ps took 761 and 844 s of CPU in two
 sign-off runs, against 800 s for the eye and model_eye benches at 10 ps
 (doc/records/cheaper_benches.rst, sections 5 to 7).
 
+2.15 Load Q read against the test current
+-----------------------------------------
+
+loadq and loadq_tracking took Q as Im/Re of v(ai) over the AC test current
+put into the output. Part of that current flows into the output node's
+capacitance (the pair's drains, the sensing resistors, the wiring) and not
+through R_D, so R_D carried only 0.87 to 0.90 of it, and the ratio carried
+the phase of that division. It read 2.31 to 2.42 at tt on the schematic
+leaves, where the inductor's own impedance gives 3.73 to 4.15, and 1.71 to
+1.92 on the extracted core, against 3.26 to 3.83. Every Q figure of the
+project had come from that ratio, so nothing compared it with an impedance.
+Both benches now write v(out) and v(ai), and measure/loadq.py takes the Q
+of v(ai) over the current that R_D carries into ai. A known-answer case
+(tests/cases/loadq_known.sp) fails on the old ratio and passes on the new
+one. The Q figures in the records and in earlier notes are those of the old
+ratio.
+
 3. Layout
 =========
 

@@ -105,6 +105,8 @@ revision's mirror uses standard-Vt devices at L 0.15 um, and every device
 stays in saturation, so Q stays between 1.01 and 2.0 over the swing at every
 corner on the schematic. The gyrator's current, set by M2's gate bias MB,
 trades Q at ss_cold against M1's margin at ss_hot, and MB is kept at 8 um.
+The Q figures of both revisions were read as v(ai) over the test current,
+which reads low (doc/failures.rst, note 2.15).
 
 5. Window with vcm_ref referred to vdd
 --------------------------------------
@@ -137,7 +139,8 @@ uA and margins over saturation in mV, the margins the least over the nine
 steps and both loads. The self-resonance f_sr and L at 900 MHz are those of
 the inductor alone at ai, from the loadq deck on the schematic with the
 wiring of the third drawn core added (17 fF at g1, 27 fF at ai, 11 fF at p).
-Q is from loadq on the extracted core in `signoff run` of 2026-12-23.
+Q is from loadq on the extracted core in the sign-off run of 2026-12-25 at
+1cf67a0 (README section 2).
 
    ==================  =====  ======  ======  ===  ===  ===  ===  ===  =====  ======  =====  =========
    Corner              ai     vdd-ai  I_side  M1   M2   J1   MC   MI   I_M2   cm_ctl  L, nH  f_sr, GHz
@@ -164,4 +167,4 @@ self-resonance
 stays above 2.5 GHz at ss_cold with the wiring, against 1.84 GHz for the
 candidate that kept the hvt M1 (doc/records/load_third_a.rst). It falls to
 2.35 GHz at ss_hot, where M2 and M1 are slowest, and the load's Q at
-900 MHz is still 1.44 or more there.
+900 MHz is still 3.24 or more there.

@@ -42,8 +42,10 @@ drawn. rx_core is the part that is drawn and extracted.
 ## 2. Results
 
 Every row of the locked specification is listed in the following table,
-from the sign-off run on a clean clone of main at 5f9ba51 (2026-12-24, the
-last run of section 4), which ended SIGNOFF PASS.
+from the sign-off run on a clean clone of main at 1cf67a0 (2026-12-25,
+`signoff run` of both configurations after `make all`), which ended SIGNOFF
+PASS. Every figure other than the load's Q equals that of the sign-off runs
+of section 4 at 5f9ba51.
 
 | Row | Limit | Schematic, tt | Extracted, tt | Extracted, worst other corner | Status |
 |---|---|---|---|---|---|
@@ -66,8 +68,8 @@ last run of section 4), which ended SIGNOFF PASS.
 | flow_hold | at least 0 ns | routed | 0.208 ns | slow and fast in one run | met |
 | offset_sigma (stretch) | at most 4 mV, sigma of 40 samples | not run | 2.91 mV | not run there | met |
 | hd3 (stretch) | at most -35 dBc, tt only | not run | -53.9 dBc | not run there | met |
-| load_q_min (reported) | none | 2.31 | 1.71 | 1.44 (ss_hot) | reported |
-| load_q_max (reported) | none | 2.42 | 1.92 | 1.72 (ss_hot) to 1.93 (ff_cold) | reported |
+| load_q_min (reported) | none | 3.73 | 3.26 | 2.97 (ff_cold) | reported |
+| load_q_max (reported) | none | 4.15 | 3.83 | 3.38 (ff_cold) to 4.10 (ss_cold) | reported |
 
 The eye row is taken with a PRBS7 at 2 Gb/s of 200 mVpp differential at
 the source. A smaller input gives a smaller eye as a share of the DC swing.
@@ -89,7 +91,8 @@ extraction of rx_core (their cells.spice). The model rows compare the
 Verilog-A model, fitted at each corner, with the extracted core. The
 schematic figures at tt come from `signoff sim signoff/rx_gain.toml BENCH
 --corner tt --samples 0 --schematic` of 2026-12-23, before the threshold
-phases of the self-test were built, and were not taken again. Figures of
+phases of the self-test were built, and were not taken again, except those
+of the load's Q, from the same command of 2026-12-25 at 1cf67a0. Figures of
 earlier revisions of the load and the comparator are kept in
 doc/records/result_history.rst.
 
@@ -102,13 +105,15 @@ slow corner and its worst hold slack at the fast one.
 The project adds rows of its own, listed in the following table from the
 same runs. loadq drives both loads of rx_core through its own pair, with the
 common-mode loop closed, in nine input steps from -100 to +100 mV
-differential, takes Q at 900 MHz from an AC test current at each output, and
-prints no Q where the output common mode lies more than 20 mV off vcm_ref.
+differential. It puts an AC test current into each output in turn and takes
+Q at 900 MHz as that of the inductor's own impedance, v(ai) over the current
+that R_D carries into ai (measure/loadq.py), and prints no Q where the output
+common mode lies more than 20 mV off vcm_ref.
 headroom reads the margin of every load device, the tail, the CMFB
 amplifier and the step amplifier on the schematic leaves at the same steps,
-with the gyrator's current and cm_ctl. loadq_tracking does the same on the
-schematic leaves, once with rx_load and once with a bench-only copy without
-the tracking branch. test_step drives the pair's input from rx_testgate in
+with the gyrator's current and cm_ctl. loadq_tracking takes Q in the same
+way on the schematic leaves, once with rx_load and once with a bench-only
+copy without the tracking branch. test_step drives the pair's input from rx_testgate in
 test mode. noise is `.noise` of the whole stage from the ac bench's source,
 with its resistors noiseless. model_eye_err compares the PRBS7 eye of the
 fitted model with the transistors' own eye in the eye bench, which runs the
@@ -122,9 +127,9 @@ the gain of rx_core alone, judged by signoff/rx_core.toml.
 |---|---|---|---|---|---|
 | load_headroom | least margin at least 0 mV | 156.5 mV | schematic leaves | 68.5 mV (ss_cold, tail) | met |
 | load_headroom_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run there | schematic leaves | 131.7 mV (M2) | met |
-| load_q_least | least Q at least 1 | 2.31 | 1.71 | 1.44 (ss_hot) | met |
-| load_q_spread | greatest over least Q at most 2 | 1.05 | 1.13 | 1.21 (ss_cold) | met |
-| load_q_spread_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run | not run there | 1.17 | met |
+| load_q_least | least Q at least 1 | 3.73 | 3.26 | 2.97 (ff_cold) | met |
+| load_q_spread | greatest over least Q at most 2 | 1.11 | 1.17 | 1.29 (ss_cold) | met |
+| load_q_spread_ff_hot | the same at ff, 1.98 V, 100 C, low resistors | not run | not run there | 1.22 | met |
 | load_m2_headroom_ff_hot | M2 at least 0 mV above saturation at that crossing | not run there | schematic leaves | 131.7 mV | met |
 | test_step_pos | 45 to 55 mV | 49.94 mV | 49.93 mV | 49.89 to 49.98 mV | met |
 | test_step_neg | -55 to -45 mV | -49.95 mV | -49.94 mV | -49.89 to -49.99 mV | met |
@@ -142,14 +147,15 @@ the gain of rx_core alone, judged by signoff/rx_core.toml.
 | model_eye_err | model's eye within 3 points of the transistors' | not run | 1.48 | 1.48 (tt) | met |
 | noise_res_share | poly resistors' share of output noise at least 1 %, tt only | not run | 18.9 % | not run there | met |
 | input_noise (reported) | none, tt only, 200 kHz to 2 GHz | not run | 192.7 uV | not run there | reported |
-| load_q_spread_with_tracking (reported) | none | schematic only | 1.05 (schematic) | 1.09 (ss_cold, schematic) | reported |
-| load_q_spread_without_tracking (reported) | none | schematic only | 1.06 (schematic) | 1.08 (ss_cold, schematic) | reported |
-| load_q_tracking_gain (reported) | none, aim 1.2 | schematic only | 1.01 (schematic) | 0.99 (ss_cold, schematic) | reported, aim not met |
+| load_q_spread_with_tracking (reported) | none | schematic only | 1.11 (schematic) | 1.16 (ss_cold, schematic) | reported |
+| load_q_spread_without_tracking (reported) | none | schematic only | 1.12 (schematic) | 1.13 (ss_cold, schematic) | reported |
+| load_q_tracking_gain (reported) | none, aim 1.2 | schematic only | 1.01 (schematic) | 0.98 (ss_cold, schematic) | reported, aim not met |
 | core_gain | at least 6 dB, rx_core alone | not run | 9.33 dB | 8.36 dB (ff_cold) | met |
 
 The tracking branch does not flatten Q in this revision. With its gain near
-0.2 the spread is 1.06 to 1.08 without it and 1.05 to 1.09 with it, and the
-branch raises Q from near 1.7 to near 2.0 (schematic leaves). A larger
+0.2 the spread is 1.11 to 1.13 without it and 1.10 to 1.16 with it at the
+four corners, and the branch raises Q from 2.68 to 3.43 without it to 3.22
+to 4.93 with it (schematic leaves, shown in doc/load_q.png). A larger
 tracking gain made Q peak and spread at ss_hot (doc/records/load_third_b.rst).
 
 The extracted wiring capacitance of the nets that set the load's Q, summed
@@ -210,15 +216,17 @@ of 50 mV met at the four corners and at ff, 1.98 V, 100 C.
 The crossings of the corner ranges and the supply ends at tt were run once
 outside CI with `make crossings` on 2026-12-24, on the extracted core with
 the third load and the self-test at G_T = 1.6, with the ac, loadq, headroom,
-test_step, cmfb, startup and selftest benches. The results are given in the following table.
+test_step, cmfb, startup and selftest benches. The Q columns come from
+`signoff sim tb/crossings.toml loadq` at the five crossings on 2026-12-25 at
+1cf67a0. The results are given in the following table.
 
 | Crossing | Gain | Bandwidth | cmfb_pm | startup | selftest | Threshold margin | Step | Q least | Q spread |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 100 C, low resistors | 7.82 dB | 1915 MHz | 79.3 deg | 3.14 mV | 1 | 41.6 mV | 49.83 mV | 1.01 | 1.70 |
-| ff, 1.98 V, 0 C, high resistors | 9.60 dB | 1398 MHz | 80.8 deg | 2.53 mV | 1 | 70.3 mV | 50.04 mV | 1.50 | 1.03 |
-| ff, 1.62 V, 100 C, low resistors | 7.08 dB | 2171 MHz | 81.7 deg | 2.91 mV | 1 | 32.1 mV | 49.87 mV | 1.35 | 1.27 |
-| tt, 1.62 V | 9.05 dB | 1899 MHz | 80.6 deg | 5.37 mV | 1 | 60.3 mV | 49.90 mV | 1.56 | 1.19 |
-| tt, 1.98 V | 9.65 dB | 1686 MHz | 80.7 deg | 0.60 mV | 1 | 70.6 mV | 49.96 mV | 1.78 | 1.09 |
+| ss, 1.62 V, 100 C, low resistors | 7.82 dB | 1915 MHz | 79.3 deg | 3.14 mV | 1 | 41.6 mV | 49.83 mV | 2.43 | 1.63 |
+| ff, 1.98 V, 0 C, high resistors | 9.60 dB | 1398 MHz | 80.8 deg | 2.53 mV | 1 | 70.3 mV | 50.04 mV | 2.54 | 1.05 |
+| ff, 1.62 V, 100 C, low resistors | 7.08 dB | 2171 MHz | 81.7 deg | 2.91 mV | 1 | 32.1 mV | 49.87 mV | 2.58 | 1.32 |
+| tt, 1.62 V | 9.05 dB | 1899 MHz | 80.6 deg | 5.37 mV | 1 | 60.3 mV | 49.90 mV | 3.08 | 1.25 |
+| tt, 1.98 V | 9.65 dB | 1686 MHz | 80.7 deg | 0.60 mV | 1 | 70.6 mV | 49.96 mV | 3.31 | 1.13 |
 
 The self-test passed at every crossing. Its threshold reads keep the least
 margin over the reference at ff, 1.62 V, 100 C, low resistors (32.1 mV,
@@ -226,11 +234,11 @@ against 51.8 mV at ff_cold), where G_T is set (section 2.4).
 
 Every binding row holds at every crossing, and the gain keeps 0.8 dB of
 margin over 7 dB at the slow, hot, low-resistor crossing. The load's Q
-stays at 1 or more with a spread of 2 or less everywhere, but only just at
-that crossing (1.01 and 1.70). The resistor corner moves the gyrator's
-current from 55 uA (low resistors, 100 C) to 313 uA (high resistors, 0 C),
-because the R_D drop sets vdd - ai and with it M2's source-gate voltage, and
-the least Q follows it.
+stays at 2.43 or more with a spread of 1.63 or less at every crossing, and
+both are least favourable at that crossing. The resistor corner moves the
+gyrator's current from 55 uA (low resistors, 100 C) to 313 uA (high
+resistors, 0 C), because the R_D drop sets vdd - ai and with it M2's
+source-gate voltage.
 
 ### 2.3 Input common mode
 
